@@ -1,0 +1,24 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all logic staircase test clean
+
+all: logic staircase
+
+logic: build/dawpa_logic.vvp
+
+build/dawpa_logic.vvp: rtl/dawpa_logic.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+staircase: logic
+	signoff sim signoff/dawpa.toml staircase --corner tt
+
+test: logic
+	python3 -m pytest -q tests
+	@for config in $(CONFIGS); do \
+		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	done
+
+clean:
+	rm -rf build

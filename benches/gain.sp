@@ -1,0 +1,41 @@
+DAWPA first-stage gain at the VIN pin over the three DAC segments
+
+vdd vdd 0 {vdd}
+vrefl vrefl_s 0 0.3
+rrefl vrefl_s vrefl 5
+vvcm vcm_s 0 0.6
+rvcm vcm_s vcm 5
+vrefh vrefh_s 0 0.9
+rrefh vrefh_s vrefh 5
+vfz fz 0 0
+vin vin_s 0 0.6
+rin vin_s vin 10
+
+xbias ib1 ib2 ib3 ib4 ib5 ib6 ibf ibe vdd 0 dawpa_bias
+xladder vrefl vrefh t375 t450 t525 t600 t675 t750 t825 0 dawpa_ladder
+xstage1 vin r1 r1 vrefl vcm vrefh t675 t525 fz h1 l1 ib1 vdd 0 dawpa_stage1
+xstage2 r1 r2 r2 vrefl vcm vrefh t675 t525 fz h2 l2 ib2 vdd 0 dawpa_stage
+xd3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=2u
+xd4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=2u
+xd5 ib5 ib5 0 0 sg13_lv_nmos w=2u l=2u
+xd6 ib6 ib6 0 0 sg13_lv_nmos w=2u l=2u
+xdf ibf ibf 0 0 sg13_lv_nmos w=2u l=2u
+xde ibe ibe 0 0 sg13_lv_nmos w=2u l=2u
+rload r2 vcm 40k
+cw1 r1 0 20f
+cw2 r2 0 20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+* one sweep a segment, so no sweep crosses a trip point
+dc vin 0.3 0.49 5m
+wrdata gain1.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
+dc vin 0.56 0.64 5m
+wrdata gain2.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
+dc vin 0.71 0.9 5m
+wrdata gain3.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
+.endc
+.end

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and hand calculation only. The table keeps every fault that held for the plan, its severity, the fix taken, and the test or run that covers it. R1 to R8 come from the first review, C1 to C5 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, 1.08 V and -40 C a transmission gate at 0.6 V barely conducts, so a unit gate rises to about 3 kOhm and limits near 9 uA, and the first-stage output at VIN = 0.70 V is 0.58 V instead of 0.70 V.
+     - high
+     - Unit gates are PMOS only, gate at VSS, n-well on VREFL for 0.3 V of forward body bias, sized at ss_cold. Ru is 80 kOhm so a unit carries under 8 uA.
+     - gate bench at every corner (gate resistance over Ru at 0.1 and 8 uA, drop over overdrive), then gain and staircase at ss_cold
+   * - R2
+     - With 66 dB of loop gain, 4/A alone is 0.20 %, and 30 mismatch samples pass the 0.4 % gain-error row with a probability near 0.3.
+     - high
+     - The op-amp's loaded gain is at least 74 dB at every corner over a 0.3 to 0.9 V output. The gain error is taken at the stage's VIN pin.
+     - gain bench, 30 samples, which also prints the loaded op-amp gain at 0.3 and 0.9 V out and 4/A
+   * - R3
+     - Unit gates sized for ss_cold put 0.5 to 2 pF on the 20 kOhm summing node, whose pole near 37 MHz leaves about 50 degrees of phase margin.
+     - high
+     - A MIM lead capacitor across every unit keeps the feedback factor near one quarter above the node's own pole.
+     - loop bench at every corner, with the summing-node capacitance beside each phase margin
+   * - R4
+     - A stage-1 input 20 uV past a trip point decides only after about 135 ns at a slow corner, and a flip near EOC corrupts the code by up to 64 LSB.
+     - high
+     - Every stage comparator drives a latch frozen by a tap of the EOC ramp, and the redundancy absorbs a forced decision.
+     - conversion bench: stage-1 trip points found by a slow ramp, steps onto them and 0.5 LSB past them, a code that differs from the settled code stops the run
+   * - R5
+     - A model stage with one gain and one offset cannot show a DAC level that is 1 % low, which gives a 0.64 LSB DNL step on transistors.
+     - medium
+     - The model carries three DAC levels and a gain and offset for each segment.
+     - not built yet, listed in signoff/pending with the model
+   * - R6
+     - With a strong-inversion input pair the hysteresis goes as 1/(mu R) and falls to 18 to 19.5 mV at the fast-transistor, slow-resistor crossing.
+     - medium
+     - The comparator pair and mirrors run in weak or moderate inversion.
+     - hysteresis bench at every corner
+   * - R7
+     - A 20 ns SOC pulse resets the ramp before EOC, SOC held high re-arms the ramp part-way, and VALID cleared by SOC needs a flop that the flow never times.
+     - medium
+     - An accepted SOC edge sets a transistor flop, edges while busy are ignored, and VALID compares a bit toggled by BUSY with its copy taken by EOC.
+     - eoc bench (pulses of 2 and 20 ns, SOC held high, gaps of 2, 10 and 30 ns, SOC while busy, restart 5 ns after BUSY falls) and the logic test
+   * - R8
+     - The EOC comparator trips at VCM plus half its hysteresis and adds its own delay, so EOC comes 7 to 11 % later than RC ln 2 plus 10 ns.
+     - low
+     - The timing plan carries both effects.
+     - conversion bench prints every freeze time and EOC beside the code time
+   * - C1
+     - Stages 2 and 3 (and 4 to 6) shared a freeze. At VIN = 0.5625 V a late decision of stage 2 flips its residue after stage 3 is frozen, and the code is off by 16 LSB.
+     - high
+     - Each stage is frozen on its own tap of the ramp, in order, spaced by a comparator delay plus op-amp settling.
+     - conversion bench steps onto the stage-2 trip points as well as the stage-1 ones
+   * - C2
+     - The flash bits were never frozen, so a flash bit that moves 1 ns before EOC can register any mix of 127 and 128.
+     - high
+     - The flash bits have freeze latches too, frozen by their own tap before EOC.
+     - conversion bench (freeze of the flash printed before EOC), staircase
+   * - C3
+     - EOC cleared BUSY while the ramp and the comparators were still resetting, so an SOC edge right after BUSY fell was lost or started a part-way ramp.
+     - medium
+     - EOC clears the run flop, and BUSY stays high until EOC and every freeze are low again.
+     - eoc bench restart 5 ns after BUSY falls
+   * - C4
+     - Staircase levels 16 LSB apart give the same bits in stages 5, 6 and the flash at every level, so swapped stage bits pass every row.
+     - medium
+     - The levels sit at 0.3 V + (15k + 8.5) LSB, so the low four code bits take every value and the levels stay 8 LSB inside the range.
+     - staircase bench
+   * - C5
+     - No reset value of the toggle bit and its copy makes VALID rise only at the first EOC.
+     - medium
+     - Both bits reset to the same value and a flag, cleared by RST_N and set by EOC, gates VALID.
+     - logic test (tests/logic), first conversion of the staircase

@@ -12,6 +12,7 @@ build/dawpa_logic.vvp: rtl/dawpa_logic.sv
 
 staircase: logic
 	signoff sim signoff/dawpa.toml staircase --corner tt
+	cat build/signoff/dawpa.sim.staircase/spec/staircase/tt/post.log
 
 test: logic
 	python3 -m pytest -q tests

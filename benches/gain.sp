@@ -30,12 +30,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* one sweep a segment, so no sweep crosses a trip point
-dc vin 0.3 0.49 5m
+* short sweeps inside each segment, so no sweep crosses a trip point
+dc vin 0.305 0.315 0.01
 wrdata gain1.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
-dc vin 0.56 0.64 5m
+dc vin 0.32 0.48 0.16
 wrdata gain2.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
-dc vin 0.71 0.9 5m
+dc vin 0.56 0.64 0.08
 wrdata gain3.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
+dc vin 0.71 0.88 0.17
+wrdata gain4.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
+dc vin 0.885 0.895 0.01
+wrdata gain5.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
 .endc
 .end

@@ -96,7 +96,8 @@ def code_at(table, at, half, bits=8):
 
 
 def supply_half(table):
-    return column(table, "v(vdd)")[0] / 2
+    """Logic threshold from the settled supply; the benches ramp the supply from zero."""
+    return column(table, "v(vdd)")[-1] / 2
 
 
 def staircase(table, first, period, count, step, offset):
@@ -185,13 +186,21 @@ def node_capacitance(table, at):
     return (unit * (1 / beta - 4)).imag / (2 * math.pi * at)
 
 
+def swept(sweep, values, at):
+    """Value at a point that the sweep must contain, so no value is read across a trip point."""
+    for point, value in zip(sweep, values):
+        if abs(point - at) < 1e-6:
+            return value
+    raise MeasureError(f"the sweep has no point at {at:g}")
+
+
 def stage_gain(table, segments):
     sweep = column(table, "v(vin_s)")
     pin = column(table, "v(vin)")
     out = column(table, "v(r1)")
     gains = []
     for low, high in segments:
-        gain = (value_at(sweep, out, high) - value_at(sweep, out, low)) / (value_at(sweep, pin, high) - value_at(sweep, pin, low))
+        gain = (swept(sweep, out, high) - swept(sweep, out, low)) / (swept(sweep, pin, high) - swept(sweep, pin, low))
         gains.append(gain)
     worst = max(100 * abs(gain / -2 - 1) for gain in gains)
     return gains, worst
@@ -201,10 +210,10 @@ def amplifier_gain(table, low, high):
     sweep = column(table, "v(vin_s)")
     out = column(table, "v(r1)")
     error = [s - c for s, c in zip(column(table, "v(xstage1.xstage.sum)"), column(table, "v(vcm)"))]
-    change = value_at(sweep, error, high) - value_at(sweep, error, low)
+    change = swept(sweep, error, high) - swept(sweep, error, low)
     if change == 0:
         raise MeasureError("no change at the amplifier input")
-    return abs((value_at(sweep, out, high) - value_at(sweep, out, low)) / change)
+    return abs((swept(sweep, out, high) - swept(sweep, out, low)) / change)
 
 
 def settle_time(table, current, ramp_end, band):
@@ -263,6 +272,25 @@ def merge_tables(first, second):
     return merged
 
 
+def sequence(table, settle):
+    """Start-of-conversion edges taken while idle, each of which must give exactly one EOC."""
+    half = supply_half(table)
+    time = column(table, "time")
+    busy = column(table, "v(busy)")
+    edges = crossings(time, column(table, "v(soc)"), half, "rise", after=settle)
+    if not edges:
+        raise MeasureError("no start-of-conversion edge")
+    ends = crossings(time, column(table, "v(eoc)"), half, "rise", after=settle)
+    accepted = [edge for edge in edges if value_at(time, busy, edge - 0.5e-9) < half]
+    rows = []
+    for index, edge in enumerate(accepted):
+        following = accepted[index + 1] if index + 1 < len(accepted) else time[-1]
+        count = sum(1 for end in ends if edge < end <= following)
+        freeze = first_crossing(time, column(table, "v(fz1)"), half, "rise", after=edge, what="fz1")
+        rows.append((edge, count, freeze - edge))
+    return len(edges), rows
+
+
 def table_path(name):
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{name}.txt")
 
@@ -310,7 +338,7 @@ def report(bench):
             print(f"phase_margin_deg = {margin:.2f}")
             print(f"sum_node_cap_ff = {node_capacitance(table, 50e6) * 1e15:.1f}")
     elif bench == "gain":
-        table = join_tables([read_table(table_path(f"gain{part}")) for part in (1, 2, 3)])
+        table = join_tables([read_table(table_path(f"gain{part}")) for part in (1, 2, 3, 4, 5)])
         gains, worst = stage_gain(table, ((0.32, 0.48), (0.56, 0.64), (0.71, 0.88)))
         for number, gain in enumerate(gains):
             print(f"segment {number} gain {gain:.5f}")
@@ -326,6 +354,13 @@ def report(bench):
         slow, _ = settle_time(table, "i(vms)", 100e-6, 0.02)
         print(f"bias_ua = {final * 1e6:.3f}")
         print(f"settle_us = {max(fast, slow) * 1e6:.3f}")
+    elif bench == "eoc":
+        edges, rows = sequence(read_table(table_path("eoc")), settle=700e-9)
+        for edge, count, freeze in rows:
+            print(f"edge at {edge * 1e9:.1f} ns gave {count} end of conversion, first freeze after {freeze * 1e9:.1f} ns")
+        print(f"soc_edges = {edges}")
+        print(f"accepted_edges = {len(rows)}")
+        print(f"good_edges = {sum(1 for row in rows if row[1] == 1)}")
     elif bench == "power":
         print(f"supply_mw = {average_power(read_table(table_path('power')), 400e-9, 2400e-9) * 1e3:.4f}")
     else:

@@ -3,7 +3,7 @@
 * constant-gm core, K = 4
 xm1 vbn vbn vss vss sg13_lv_nmos w=4u l=2u      ; unit diode, long L against channel-length modulation
 xm2 vbp vbn ns vss sg13_lv_nmos w=4u l=2u m=4    ; K = 4 sets gm1 = 1/R
-xr1 ns vss vss rppd w=2u l=76u                  ; about 9.5 kOhm, 10 uA at tt
+xr1 ns vss vss rppd w=2u l=66u                  ; about 8.5 kOhm, 12 uA at tt and 7 uA at ss_cold
 xm3 vbn vbp vdd vdd sg13_lv_pmos w=8u l=2u      ; mirror top, matches the outputs
 xm4 vbp vbp vdd vdd sg13_lv_pmos w=8u l=2u      ; diode of the top mirror
 

@@ -222,6 +222,12 @@ def test_stage_gain_worst_segment(tmp_path, gains):
     assert worst == pytest.approx(0.5, abs=1e-4)
 
 
+def test_gain_needs_swept_points(tmp_path):
+    table = gain_table(tmp_path, (-2, -2, -2))
+    with pytest.raises(measure.MeasureError):
+        measure.stage_gain(table, ((0.321, 0.48),))
+
+
 def test_amplifier_gain_known(tmp_path):
     assert measure.amplifier_gain(gain_table(tmp_path, (-2, -2, -2)), 0.305, 0.315) == pytest.approx(20000, rel=1e-6)
 
@@ -273,3 +279,47 @@ def test_merge_tables_needs_one_scale(tmp_path):
     shifted = measure.read_table(write_table(tmp_path / "s.txt", ["frequency", "ti_re"], [[1e4, 7.0], [2e5, 6.0]]))
     with pytest.raises(measure.MeasureError):
         measure.merge_tables(voltage, shifted)
+
+
+# start-of-conversion sequences
+
+def sequence_table(tmp_path, soc_pulses, busy_spans, eoc_times):
+    rows = []
+    for step in range(3000):
+        time = step * 1e-9
+        soc = any(start <= time < start + width for start, width in soc_pulses)
+        busy = any(start <= time < stop for start, stop in busy_spans)
+        eoc = any(start <= time < start + 3e-9 for start in eoc_times)
+        freeze = any(start + 40e-9 <= time < stop for start, stop in busy_spans)
+        rows.append([time, 1.2, 1.2 * soc, 1.2 * busy, 1.2 * eoc, 1.2 * freeze])
+    names = ["time", "v(vdd)", "v(soc)", "v(busy)", "v(eoc)", "v(fz1)"]
+    return measure.read_table(write_table(tmp_path / "q.txt", names, rows))
+
+
+def test_sequence_counts_one_end_each(tmp_path):
+    table = sequence_table(tmp_path, [(100e-9, 5e-9), (200e-9, 5e-9), (600e-9, 20e-9)],
+                           [(101e-9, 360e-9), (601e-9, 860e-9)], [350e-9, 850e-9])
+    edges, rows = measure.sequence(table, 0)
+    assert edges == 3
+    assert [count for _, count, _ in rows] == [1, 1]
+    assert rows[0][2] == pytest.approx(41e-9, abs=2e-9)
+
+
+@pytest.mark.parametrize("eoc_times", [[], [350e-9, 355e-9]])
+def test_sequence_flags_lost_and_double_ends(tmp_path, eoc_times):
+    table = sequence_table(tmp_path, [(100e-9, 5e-9)], [(101e-9, 360e-9)], eoc_times)
+    _, rows = measure.sequence(table, 0)
+    assert rows[0][1] == len(eoc_times) != 1
+
+
+def test_sequence_threshold_follows_settled_supply(tmp_path):
+    table = sequence_table(tmp_path, [(100e-9, 5e-9)], [(101e-9, 360e-9)], [350e-9])
+    table["v(vdd)"] = [min(1.2, 1.2 * t / 50e-9) for t in table["time"]]
+    _, rows = measure.sequence(table, 0)
+    assert rows[0][1] == 1
+    assert rows[0][2] == pytest.approx(41e-9, abs=2e-9)
+
+
+def test_sequence_without_edges_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.sequence(sequence_table(tmp_path, [], [], []), 0)

@@ -25,6 +25,7 @@ rload r2 vcm 40k
 cw1 r1 0 20f
 cw2 r2 0 20f
 
+.option reltol=1e-5
 .control
 set num_threads=1
 set wr_singlescale

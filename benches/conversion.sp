@@ -67,8 +67,6 @@ ceoc eoc 0 20f
 .option method=gear reltol=1e-3 klu
 .control
 set num_threads=1
-* the bridges would force trtol to 1 and triple the run time
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

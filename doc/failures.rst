@@ -27,3 +27,58 @@ Inline comments in SPICE
 ------------------------
 
 ngspice rejects a `*` comment after a device on the same line ("unknown parameter"). Inline comments use `;`.
+
+Op-amp cascode mirror in triode
+-------------------------------
+
+With the output NMOS in weak inversion, the first-stage output sat at 0.32 V and squeezed the NMOS cascode mirror into triode, which left 67 dB of gain. A strong-inversion output NMOS and mirror lift that node to about 0.45 V, and the matched mirror gate also brought the systematic offset down to 0.01 mV.
+
+Op-amp cascode bias sink in triode
+----------------------------------
+
+The sink of the PMOS cascode bias sat at 0.26 V at ss_hot and was a plain copy of the reference with 0.27 V of saturation voltage. It now runs from a wide, long low-saturation bias line.
+
+Op-amp output source in triode at 0.9 V
+---------------------------------------
+
+At ss_hot the output PMOS current source left the saturation region at 0.9 V out, and the gain fell to 72 dB. It now has its own bias line at 0.25 uA/um and a 400 um by 1 um device, so it saturates within 180 mV.
+
+Op-amp Miller capacitor and nulling resistor
+--------------------------------------------
+
+A 0.8 pF Miller capacitor gave only 23 MHz of unity-gain frequency. It went down to 0.39 pF with a nulling resistor. An 8 kOhm nulling resistor showed 74 degrees of phase margin but only 4.8 dB of gain margin at ss_cold with 14 uA of bias, because the loop gain stayed near 0 dB up to 63 MHz. The resistor is now 5 kOhm, and the op-amp loop deck prints the gain margin too.
+
+Stage settling slower than planned
+----------------------------------
+
+A 300 mV step of a closed stage settles to 1 mV in 100 to 114 ns, against about 30 ns in the plan. The summing-node capacitance (input pair, gates and resistor parasitics) against the 0.5 pF lead capacitors makes the feedback factor fall from one quarter at DC to about 0.17 above the units' corner near 4 MHz, which leaves a slow doublet in the closed loop. An ideal 86 MHz amplifier in the same network takes 108 ns, so the cause is the network. Three recorded attempts (a 0.8 pF Miller capacitor, 0.39 pF with the nulling resistor, and a shunt unit from the summing node to VCM) gave 113, 98 and 86 to 90 ns. The freeze schedule spaces the stages by 30 ns and relies on the redundancy to absorb the tail.
+
+EOC ramp starting at VREFL
+--------------------------
+
+A ramp starting at VREFL cannot place the freezes between 40 and 245 ns with every threshold inside 0.45 to 0.75 V. The comparators now watch the node one unit up a five-unit resistor, so the ramp starts at 0.42 V.
+
+EOC comparator node slow to reset
+---------------------------------
+
+The comparator node, behind 8 to 11 kOhm and about 0.4 pF of comparator inputs, took 17 ns to reset and was 77 mV off after 5 ns. It has its own reset switch now, and a 0.5 pF capacitor across the start resistor.
+
+EOC too close to the flash freeze
+---------------------------------
+
+With EOC 22 ns after the flash freeze at tt, ff_cold left only 17.5 ns. EOC moved to 245 ns at tt, which leaves 21 ns at ff_cold.
+
+No operating point for the comparators and the chain
+----------------------------------------------------
+
+At ss_cold the operating point of the EOC block fails (gmin and source stepping fail, then the transient operating point stops with "timestep too small"), and the whole chain of six stages fails at every corner. The chain benches now ramp VDD from 0 V and skip the operating point (``uic``). The loop bench needs an operating point for its AC runs, so it measures the six loops side by side, each stage loaded by a copy of its next stage, where source stepping converges.
+
+Bias current low at ss_cold
+---------------------------
+
+The first bias generator gave 6.0 uA into each block at ss_cold, below the 7 uA that the blocks were designed for. The degeneration resistor went from 76 to 66 um, which gives about 12 uA at tt and 7.3 uA at ss_cold.
+
+Logic threshold taken before the supply was up
+----------------------------------------------
+
+The first sequence measurement took the logic threshold from the supply at time zero, which is 0 V in a ramped bench, and counted noise as edges. The threshold now comes from the settled supply, and a test covers a ramped supply.

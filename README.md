@@ -1,0 +1,104 @@
+# DAWPA
+
+DAWPA is an 8-bit clockless ripple-pipeline ADC in IHP SG13G2 for the energy channel of an X-ray spectrometer. It converts a held peak of 0.3 to 0.9 V into a registered code without a clock near the charge front end. Six single-ended 1.5-bit resistive stages and a 2-bit flash settle as one continuous-time chain once the input is held. A start-of-conversion edge starts an RC ramp whose taps freeze the stage decisions in order, and the end of the ramp (EOC) registers the digitally corrected code. The supply is 1.08 to 1.32 V on sg13_lv devices, from -40 to 85 C, with no trim. The concept follows Picolli et al., "A Clock-Less 10-bit Pipeline-Like A/D Converter for Self-Triggered Sensors", Section II.
+
+```
+             VREFL VCM VREFH (bench, 5 Ohm each)
+               |    |    |
+          +----+----+----+--------------------------------------+
+          | dawpa_ladder: 0.45 0.525 0.6 0.675 0.75 V            |
+          +--+--------+--------+---------------+--------+-------+
+VIN ------> stage1 --> stage2 --> ... ------> stage6 --> flash
+             |h1 l1     |h2 l2                  |h6 l6    |q3..q1
+             +----------+-----------------------+---------+----> dawpa_logic: correction, CODE[7:0], VALID
+SOC ------> dawpa_eoc: BUSY, RC ramp, FZ1..FZ6, FZQ, EOC ------------> freezes to the stages and flash, EOC and BUSY to the logic
+dawpa_bias (constant-gm, start-up) --> a 10 uA reference to each stage, the flash and the EOC block
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice with the kit's models, junction areas and estimated wire loads. Each names the bench of `signoff/dawpa.toml` that made it. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| code error, sixteen levels | 1 LSB at tt, 2 LSB at every corner | 0 LSB | 1 LSB | 0 LSB | see the CI run | staircase |
+| comparator hysteresis, stage 1 | 20 to 45 mV | 34.7, 36.0 mV | 40.0, 42.1 mV | 29.8, 31.0 mV | 25.8, 26.2 mV | hysteresis |
+| loop phase margin, worst stage | 55 deg minimum | 75.4 deg | 79.1 deg | see the CI run | see the CI run | loop |
+| gate drop over overdrive at 8 uA | under 0.1 (design review) | | | 0.046 | | gate |
+| bias start-up after the supply ramp | 5 us maximum | 0 us | | | | startup |
+
+The tt staircase comes from `make` (`signoff sim`, staircase bench at tt). The other figures come from a `signoff run` of `signoff/dawpa.toml` that was stopped before its last benches; the ss_hot staircase read 7 for the ideal code 8 at the lowest level and was exact elsewhere. The conversion time, gain error, supply power and the rest of the corners are printed by every CI run (`.ci/run`, which runs `make test`).
+
+The staircase at typical, from `make` (staircase bench at tt, schematic), drawn by `tools/plot_staircase.py` from the run's table:
+
+![staircase at tt](doc/staircase_tt.png)
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make` | builds the logic for ngspice's d_cosim and runs the staircase at typical, printing the sixteen codes against the ideal ones |
+| `make test` | runs the project's own tests (pytest) and then `signoff run` on every configuration in `signoff/`, and fails on SIGNOFF FAIL or ERROR |
+
+The project needs `signoff`, the sign-off command installed on this machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`, which lists every row, block and planted fault not yet met or built, with its reason. It also needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog 13, Python 3 with pytest, and the ihp-sg13g2 kit under `$PDK_ROOT`. `.ci/run` installs what is missing and runs `make test`.
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| VIN | in | 0.3 to 0.9 V | held peak, into 40 kOhm and 1 pF to VCM |
+| VREFL, VCM, VREFH | in | 0.3, 0.6, 0.9 V | references from the bench |
+| SOC | in | logic | a rising edge starts a conversion when BUSY is low, and is ignored otherwise |
+| RST_N | in | logic | clears CODE and VALID |
+| BUSY | out | logic | high from an accepted SOC edge until EOC and every freeze are low again |
+| EOC | out | logic | end of the ramp, registers CODE |
+| CODE[7:0] | out | logic | registered on the rising edge of EOC |
+| VALID | out | logic | rises with CODE, falls when BUSY rises or on RST_N, low from reset until the first EOC |
+| VDD, VSS | supply | 1.08 to 1.32 V | |
+
+H[6:1], L[6:1] and Q[3:1] pass from `dawpa_adc` to `dawpa_logic` inside the IP. The code is `126 + sum over k of (-1)^(k+1) d_k 2^(7-k) + q`, saturated to 0 to 255, with d_k = h_k + l_k - 1 and q the number of flash bits set.
+
+## Blocks
+
+| file | contents |
+|---|---|
+| `circuits/dawpa_opamp.sp` | NMOS-input folded cascode with Miller common-source output, scale parameter |
+| `circuits/dawpa_comparator.sp` | continuous-time comparator, hysteresis from an 11 to 6 mirror ratio, swing clamp, two inverters |
+| `circuits/dawpa_unit.sp` | resistor unit: rppd Ru of 80 kOhm, PMOS gate with its n-well on VREFL, MIM lead capacitor |
+| `circuits/dawpa_latch.sp` | freeze latch, transparent while its freeze is low |
+| `circuits/dawpa_stage.sp` | 1.5-bit stage: four units, op-amp, two comparators with latches, DAC mux of three transmission gates |
+| `circuits/dawpa_stage1.sp` | first stage: the stage with the op-amp at scale 1.5 and 2 um units |
+| `circuits/dawpa_flash.sp` | three comparators at 0.45, 0.6 and 0.75 V with freeze latches |
+| `circuits/dawpa_ladder.sp` | rppd string from VREFL to VREFH in 75 mV steps |
+| `circuits/dawpa_bias.sp` | constant-gm generator on rppd with start-up, one output for each block |
+| `circuits/dawpa_eoc.sp` | run flop, rppd and MIM ramp, eight comparators on their own taps, reset switches, BUSY |
+| `circuits/dawpa_adc.sp` | the chain, included by the benches |
+| `rtl/dawpa_logic.sv` | correction, code register, VALID |
+
+## Testbenches
+
+| bench | stimulus and load | figures |
+|---|---|---|
+| `staircase` | sixteen levels at 0.3 V + (15k + 8.5) LSB, 500 ns each, SOC 10 ns after each step, whole chain with the logic in Icarus | `code_error_lsb` and the sixteen codes |
+| `conversion` | slow ramp that holds the stage-1 and stage-2 trip points, then full-scale steps both ways and steps onto each trip point (stage-1 ones also 0.5 LSB past), each converted twice | `time_ns`, freeze and EOC times; a code that differs from its settled code stops the run |
+| `hysteresis` | stage 1 driven by a 0.1 mV/ns triangle, stage 2 as load | `hysteresis_mv` of both comparators, centre error |
+| `loop` | each stage at mid-range with its next stage as load, Tian probe at the op-amp output | `phase_margin_deg` and `sum_node_cap_ff` of each stage |
+| `gain` | stage 1 with stage 2 as load, DC at its VIN pin in each DAC segment, 30 mismatch samples | `gain_error_pct`, loaded op-amp gain at 0.3 and 0.9 V out, 4/A |
+| `power` | four conversions over the range | `supply_mw` |
+| `startup` | VDD ramps of 1 us and 100 us from 0 V into the bias generator and its eight block diodes | `settle_us`, `bias_ua` |
+| `gate` | stage-1 units at 0.1 and 8 uA | gate resistance over Ru, drop over overdrive |
+| `eoc` | SOC pulses of 2 and 20 ns, held high, gaps of 2, 10 and 30 ns, SOC while busy, restart 5 ns after BUSY falls, SOC 1 ns after EOC | `accepted_edges`, `good_edges` |
+
+The figures of each bench are computed by `benches/measure.py` from the table the deck writes, and `tests/test_measure.py` tests each measurement on signals with known answers. `tests/logic` holds the self-checking Icarus test of the logic, with its reset sequence.
+
+## Documents
+
+- `doc/error_budget.rst`: the error budget with the first-cut block figures.
+- `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
+- `doc/failures.rst`: design failures met so far, with cause and fix.
+
+## Known limits of this first cut
+
+- The real-number model, its DNL and ENOB benches, the logic's bench around the model and its OpenROAD flow are not built, and neither is the layout of stage 1. The rows that need them, and the planted faults, are in `signoff/pending`.
+- The EOC block's run flop can wake up set at power-up and make one conversion, which ends by itself about 250 ns later.
+- Under a 3-sigma comparator offset in the EOC block, EOC can come within a few ns of the flash freeze. The margin is 26 ns at tt and 21 ns at ff_cold against about 24 ns of combined offset-driven timing error.

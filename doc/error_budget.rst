@@ -46,8 +46,8 @@ Each stage absorbs a decision error of up to 75 mV at its input. The plan spends
      - Run
    * - Half the hysteresis
      - 22.5 mV at most
-     - 11.3 to 19.2 mV
-     - comparator block deck at four corners and two crossings
+     - 12.9 to 21.1 mV
+     - hysteresis bench at four corners, stage-1 comparators with the bias generator
    * - Comparator offset, 3 sigma
      - 15 mV
      - 6.1 mV (sigma 2.04 mV)

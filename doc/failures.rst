@@ -82,3 +82,8 @@ Logic threshold taken before the supply was up
 ----------------------------------------------
 
 The first sequence measurement took the logic threshold from the supply at time zero, which is 0 V in a ramped bench, and counted noise as edges. The threshold now comes from the settled supply, and a test covers a ramped supply.
+
+Chain benches past their time limit
+-----------------------------------
+
+A staircase run takes about 33 CPU minutes at tt on its own, and with eight chain runs side by side on eight cores it needs over 40 minutes of wall time, so the 40-minute limits of the staircase and conversion benches stopped four of the staircases and all the conversions. Setting ``xtrtol=7`` (the bridges otherwise force trtol to 1) saved about 30 % but stopped the tt and ff_cold staircases with "timestep too small", so it was dropped. The limits are now 90 minutes for the staircase and 100 for the conversion bench.

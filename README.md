@@ -23,11 +23,13 @@ Every figure below comes from the schematic (no block is drawn yet), simulated i
 |---|---|---|---|---|---|---|
 | code error, sixteen levels | 1 LSB at tt, 2 LSB at every corner | 0 LSB | 1 LSB | 0 LSB | see the CI run | staircase |
 | comparator hysteresis, stage 1 | 20 to 45 mV | 34.7, 36.0 mV | 40.0, 42.1 mV | 29.8, 31.0 mV | 25.8, 26.2 mV | hysteresis |
-| loop phase margin, worst stage | 55 deg minimum | 75.4 deg | 79.1 deg | see the CI run | see the CI run | loop |
+| loop phase margin, worst stage | 55 deg minimum | 75.4 deg | 79.1 deg | 83.6 deg | see the CI run | loop |
+| first-stage gain error | 0.4 % maximum | 0.09 % nominal, 0.21 % worst sample read | | | | gain |
+| loaded op-amp gain at 0.3 and 0.9 V out | 74 dB minimum (design review) | 86.2, 86.6 dB | | | | gain |
 | gate drop over overdrive at 8 uA | under 0.1 (design review) | | | 0.046 | | gate |
 | bias start-up after the supply ramp | 5 us maximum | 0 us | | | | startup |
 
-The tt staircase comes from `make` (`signoff sim`, staircase bench at tt). The other figures come from a `signoff run` of `signoff/dawpa.toml` that was stopped before its last benches; the ss_hot staircase read 7 for the ideal code 8 at the lowest level and was exact elsewhere. The conversion time, gain error, supply power and the rest of the corners are printed by every CI run (`.ci/run`, which runs `make test`).
+The tt staircase and the nominal gain come from `signoff sim` at tt. The hysteresis, phase margins at ss_hot and ss_cold, the ss_hot staircase and the gain samples come from a clean-clone run of `.ci/run`, whose staircase and conversion runs at the other corners were stopped by the benches' earlier 40-minute limits. The ss_cold staircase comes from an earlier `signoff run` with a looser time-step setting that was later dropped. In the ss_hot staircase, code 7 came out for the ideal 8 at the lowest level, and every other code was exact. The conversion time, supply power and the remaining corners have no completed run yet. Every CI run prints them.
 
 The staircase at typical, from `make` (staircase bench at tt, schematic), drawn by `tools/plot_staircase.py` from the run's table:
 

@@ -32,15 +32,16 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 * short sweeps inside each segment, so no sweep crosses a trip point
-dc vin 0.305 0.315 0.01
+* stop 0.1 mV past the last point, which rounding can drop
+dc vin 0.305 0.3151 0.01
 wrdata gain1.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
-dc vin 0.32 0.48 0.16
+dc vin 0.32 0.4801 0.16
 wrdata gain2.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
-dc vin 0.56 0.64 0.08
+dc vin 0.56 0.6401 0.08
 wrdata gain3.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
-dc vin 0.71 0.88 0.17
+dc vin 0.71 0.8801 0.17
 wrdata gain4.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
-dc vin 0.885 0.895 0.01
+dc vin 0.885 0.8951 0.01
 wrdata gain5.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
 .endc
 .end

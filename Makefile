@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic staircase test clean
+.PHONY: all logic staircase test review clean
 
 all: logic staircase
 
@@ -19,6 +19,13 @@ test: logic
 	@for config in $(CONFIGS); do \
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	done
+
+# design-review benches that no row reads, so signoff run skips them
+review: logic
+	for corner in tt ss_hot ss_cold ff_cold; do \
+		signoff sim signoff/dawpa.toml gate --corner $$corner; \
+		signoff sim signoff/dawpa.toml eoc --corner $$corner; \
 	done
 
 clean:

@@ -21,7 +21,7 @@ Every figure below comes from the schematic (no block is drawn yet), simulated i
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| code error, sixteen levels | 1 LSB at tt, 2 LSB at every corner | 0 LSB | 1 LSB | 0 LSB | see the CI run | staircase |
+| code error, sixteen levels | 1 LSB at tt, 2 LSB at every corner | 0 LSB | 1 LSB | 0 LSB | 0 LSB | staircase |
 | comparator hysteresis, stage 1 | 20 to 45 mV | 34.7, 36.0 mV | 40.0, 42.1 mV | 29.8, 31.0 mV | 25.8, 26.2 mV | hysteresis |
 | loop phase margin, worst stage | 55 deg minimum | 77.2 deg | 79.1 deg | 83.6 deg | 75.2 deg | loop |
 | first-stage gain error | 0.4 % maximum | 0.09 % nominal, 0.21 % worst of 24 samples | | | | gain |
@@ -31,7 +31,7 @@ Every figure below comes from the schematic (no block is drawn yet), simulated i
 | supply power, four conversions | 10 mW maximum at tt | 2.49 mW | | | | power |
 | bias current into each block | 7 to 14 uA (design) | 11.8 uA | 12.0 uA | 7.3 uA | 11.2 uA | startup |
 
-The tt staircase, the nominal gain and the gate figures come from `signoff sim`. The hysteresis, phase margins, start-up figures, the supply power, the ss_hot staircase and the gain samples come from a clean-clone run of `.ci/run`, whose staircase and conversion runs at the other corners were stopped by the benches' earlier 40-minute limits. The ss_cold staircase comes from an earlier `signoff run` with a looser time-step setting that was later dropped. In the ss_hot staircase, code 7 came out for the ideal 8 at the lowest level, and every other code was exact. In that run, 6 of the 30 gain samples gave no figure, five of them because no DC operating point was found. The conversion time and the remaining staircase corners have no completed run yet. Every CI run prints them.
+The tt and ff_cold staircases, the nominal gain and the gate figures come from `signoff sim`. The hysteresis, phase margins, start-up figures, the supply power, the ss_hot staircase and the gain samples come from a clean-clone run of `.ci/run`, whose staircase and conversion runs at the other corners were stopped by the benches' earlier 40-minute limits. The ss_cold staircase comes from an earlier `signoff run` with a looser time-step setting that was later dropped. In the ss_hot staircase, code 7 came out for the ideal 8 at the lowest level, and every other code was exact. In that run, 6 of the 30 gain samples gave no figure, five of them because no DC operating point was found. The conversion time has no completed run yet. Every CI run prints them.
 
 The staircase at typical, from `make` (staircase bench at tt, schematic), drawn by `tools/plot_staircase.py` from the run's table:
 

@@ -92,3 +92,8 @@ Gain sweep losing its last point
 --------------------------------
 
 Six of the thirty mismatch samples of the gain bench lost the last point of a two-point DC sweep (0.56 to 0.64 V in one 80 mV step) to rounding, so the measurement found one row and stopped. Each sweep now stops 0.1 mV past its last point, and the measurement still requires every point it reads to be in the sweep.
+
+Code moved by a forced first-stage decision
+-------------------------------------------
+
+At tt, a step onto the lower trip point of stage 1 registered code 104, where a second conversion of the settled input gave 103, and the conversion bench stopped. The freeze forces the slow stage-1 decision, and the residue then swings by 0.3 V, but the chain behind it has not settled to within one LSB by the freeze of the flash. The cause is the slow stage settling (about 100 ns to 1 mV). This is not fixed yet and is listed in signoff/pending.

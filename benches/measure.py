@@ -100,6 +100,9 @@ def supply_half(table):
     return column(table, "v(vdd)")[-1] / 2
 
 
+STAIRCASE = {"first": 880e-9, "period": 500e-9, "count": 16, "step": 15, "offset": 8}
+
+
 def staircase(table, first, period, count, step, offset):
     """Codes sampled once a level against the ideal codes step * k + offset."""
     half = supply_half(table)
@@ -309,7 +312,7 @@ def main(argv=None):
 
 def report(bench):
     if bench == "staircase":
-        rows, worst = staircase(read_table(table_path("staircase")), first=880e-9, period=500e-9, count=16, step=15, offset=8)
+        rows, worst = staircase(read_table(table_path("staircase")), **STAIRCASE)
         for level, code, ideal in rows:
             print(f"level {level:2d} code {code:3d} ideal {ideal:3d}")
         print(f"code_error_lsb = {worst}")

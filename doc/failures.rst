@@ -88,10 +88,10 @@ Chain benches past their time limit
 
 A staircase run takes about 33 CPU minutes at tt on its own, and with eight chain runs side by side on eight cores it needs over 40 minutes of wall time, so the 40-minute limits of the staircase and conversion benches stopped four of the staircases and all the conversions. Setting ``xtrtol=7`` (the bridges otherwise force trtol to 1) saved about 30 % but stopped the tt and ff_cold staircases with "timestep too small", so it was dropped. The limits are now 90 minutes for the staircase and 100 for the conversion bench.
 
-Gain sweep losing its last point
---------------------------------
+Gain samples without an operating point
+---------------------------------------
 
-Six of the thirty mismatch samples of the gain bench lost the last point of a two-point DC sweep (0.56 to 0.64 V in one 80 mV step) to rounding, so the measurement found one row and stopped. Each sweep now stops 0.1 mV past its last point, and the measurement still requires every point it reads to be in the sweep.
+In the first clean-clone CI run, 6 of the 30 mismatch samples of the gain bench gave no figure. In each, the operating point of one of the five short DC sweeps failed (gmin and source stepping failed, then the transient fallback stopped with "timestep too small"). In one sample the failed sweep left a table of a single row. Each sweep now stops 0.1 mV past its last point as a precaution against rounding, but that does not fix the cause. The operating point is still open and is written in the gain_error row of signoff/pending.
 
 Code moved by a forced first-stage decision
 -------------------------------------------

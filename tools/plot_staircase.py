@@ -21,7 +21,7 @@ def main():
     args = parser.parse_args()
 
     table = measure.read_table(args.table)
-    rows, worst = measure.staircase(table, first=880e-9, period=500e-9, count=16, step=15, offset=8)
+    rows, worst = measure.staircase(table, **measure.STAIRCASE)
     time = [value * 1e6 for value in measure.column(table, "time")]
 
     figure, (top, bottom) = plot.subplots(2, 1, figsize=(6.4, 5.2), dpi=100)

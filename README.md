@@ -31,7 +31,7 @@ Every figure below comes from the schematic (no block is drawn yet), simulated i
 | supply power, four conversions | 10 mW maximum at tt | 2.49 mW | | | | power |
 | bias current into each block | 7 to 14 uA (design) | 11.8 uA | 12.0 uA | 7.3 uA | 11.2 uA | startup |
 
-The tt and ff_cold staircases, the nominal gain and the gate figures come from `signoff sim`. The hysteresis, phase margins, start-up figures, the supply power, the ss_hot staircase and the gain samples come from a clean-clone run of `.ci/run`, whose staircase and conversion runs at the other corners were stopped by the benches' earlier 40-minute limits. The ss_cold staircase comes from an earlier `signoff run` with a looser time-step setting that was later dropped. In the ss_hot staircase, code 7 came out for the ideal 8 at the lowest level, and every other code was exact. In that run, 6 of the 30 gain samples gave no figure, five of them because no DC operating point was found. At tt the conversion bench placed the freezes at 40 to 191 ns, the flash freeze at 220 ns and EOC at 246 ns (`signoff sim`, conversion bench at tt). It then stopped at the step onto the stage-1 lower trip point, where code 104 was registered against 103 for the settled input, so the conversion time is unmet and listed in `signoff/pending`. Every CI run prints them.
+The tt and ff_cold staircases, the nominal gain and the gate figures come from `signoff sim`. The hysteresis, phase margins, start-up figures, the supply power, the ss_hot staircase and the gain samples come from a clean-clone run of `.ci/run`, whose staircase and conversion runs at the other corners were stopped by the benches' earlier 40-minute limits. The ss_cold staircase comes from an earlier `signoff run` with a looser time-step setting that was later dropped. In the ss_hot staircase, code 7 came out for the ideal 8 at the lowest level, and every other code was exact. In that run, 6 of the 30 gain samples gave no figure because a DC operating point was not found. At tt the conversion bench placed the freezes at 40 to 191 ns, the flash freeze at 220 ns and EOC at 246 ns (`signoff sim`, conversion bench at tt). It then stopped at the step onto the stage-1 lower trip point, where code 104 was registered against 103 for the settled input, so the conversion time is unmet and listed in `signoff/pending`. Every CI run prints them.
 
 The staircase at typical, from `make` (staircase bench at tt, schematic), drawn by `tools/plot_staircase.py` from the run's table:
 

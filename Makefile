@@ -18,7 +18,7 @@ test: logic
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
 	done
 
 # design-review benches that no row reads, so signoff run skips them

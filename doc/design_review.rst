@@ -56,7 +56,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Stages 2 and 3 (and 4 to 6) shared a freeze. At VIN = 0.5625 V a late decision of stage 2 flips its residue after stage 3 is frozen, and the code is off by 16 LSB.
      - high
      - Each stage is frozen on its own tap of the ramp, in order, spaced by a comparator delay plus op-amp settling.
-     - conversion bench steps onto the stage-2 trip points as well as the stage-1 ones
+     - conversion bench steps onto the stage-2 trip points as well as the stage-1 ones. At ff_cold the stage-2 upper trip point gives 115 for 114 (slow settling, pending)
    * - C2
      - The flash bits were never frozen, so a flash bit that moves 1 ns before EOC can register any mix of 127 and 128.
      - high

@@ -119,4 +119,4 @@ Each stage is frozen by its own tap of the ramp, in order, and the flash bits ar
      - 75 to 84 degrees at mid-range
      - loop bench at tt
 
-The summing-node capacitance makes the feedback factor fall from one quarter at DC to about 0.17 in stage 1 above the units' corner near 4 MHz. The closed loop then carries a slow doublet whose tail, about 3 % of a step decaying with roughly 40 ns, sets the 1 mV settling time. It is absorbed by the redundancy between freezes, but it delays the final settling of the chain.
+The summing-node capacitance makes the feedback factor fall from one quarter at DC to about 0.17 in stage 1 above the units' corner near 4 MHz. The closed loop then carries a slow doublet whose tail, about 3 % of a step decaying with roughly 40 ns, sets the 1 mV settling time. The redundancy absorbs it between freezes, but not after a forced decision at a trip point. There the chain is still settling at the flash freeze, and the conversion bench registers a code 1 LSB off the settled one at tt and ff_cold.

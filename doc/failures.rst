@@ -51,7 +51,7 @@ A 0.8 pF Miller capacitor gave only 23 MHz of unity-gain frequency. It went down
 Stage settling slower than planned
 ----------------------------------
 
-A 300 mV step of a closed stage settles to 1 mV in 100 to 114 ns, against about 30 ns in the plan. The summing-node capacitance (input pair, gates and resistor parasitics) against the 0.5 pF lead capacitors makes the feedback factor fall from one quarter at DC to about 0.17 above the units' corner near 4 MHz, which leaves a slow doublet in the closed loop. An ideal 86 MHz amplifier in the same network takes 108 ns, so the cause is the network. Three recorded attempts (a 0.8 pF Miller capacitor, 0.39 pF with the nulling resistor, and a shunt unit from the summing node to VCM) gave 113, 98 and 86 to 90 ns. The freeze schedule spaces the stages by 30 ns and relies on the redundancy to absorb the tail.
+A 300 mV step of a closed stage settles to 1 mV in 100 to 114 ns, against about 30 ns in the plan. The summing-node capacitance (input pair, gates and resistor parasitics) against the 0.5 pF lead capacitors makes the feedback factor fall from one quarter at DC to about 0.17 above the units' corner near 4 MHz, which leaves a slow doublet in the closed loop. An ideal 86 MHz amplifier in the same network takes 108 ns, so the cause is the network. Three recorded attempts (a 0.8 pF Miller capacitor, 0.39 pF with the nulling resistor, and a shunt unit from the summing node to VCM) gave 113, 98 and 86 to 90 ns. The freeze schedule spaces the stages by 30 ns and relies on the redundancy to absorb the tail. The conversion bench shows that this is not enough after a forced decision. A step onto the stage-1 lower trip point registers 104 for 103 at tt, and a step onto the stage-2 upper trip point registers 115 for 114 at ff_cold, so the conversion time stays unmet.
 
 EOC ramp starting at VREFL
 --------------------------

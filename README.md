@@ -22,16 +22,18 @@ Every figure below comes from the schematic (no block is drawn yet), simulated i
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
 | code error, sixteen levels | 1 LSB at tt, 2 LSB at every corner | 0 LSB | 1 LSB | 0 LSB | 0 LSB | staircase |
+| conversion time, SOC to valid code | 400 ns maximum | unmet, 104 for 103 | 303.6 ns | 286.0 ns | unmet, 115 for 114 | conversion |
+| EOC after SOC, full-scale step | | 246.2 ns | 302.5 ns | 284.9 ns | 195.3 ns | conversion |
 | comparator hysteresis, stage 1 | 20 to 45 mV | 34.7, 36.0 mV | 40.0, 42.1 mV | 29.8, 31.0 mV | 25.8, 26.2 mV | hysteresis |
 | loop phase margin, worst stage | 55 deg minimum | 77.2 deg | 79.1 deg | 83.6 deg | 75.2 deg | loop |
-| first-stage gain error | 0.4 % maximum | 0.09 % nominal, 0.21 % worst of 24 samples | | | | gain |
+| first-stage gain error | 0.4 % maximum | 0.21 % worst of 24 samples, 6 without a figure | | | | gain |
 | loaded op-amp gain at 0.3 and 0.9 V out | 74 dB minimum (design review) | 86.2, 86.6 dB | | | | gain |
 | gate drop over overdrive at 8 uA | under 0.1 (design review) | 0.027 | 0.035 | 0.046 | 0.020 | gate |
 | bias start-up after the supply ramp | 5 us maximum | 0 us | 0 us | 0.022 us | 0 us | startup |
 | supply power, four conversions | 10 mW maximum at tt | 2.49 mW | | | | power |
 | bias current into each block | 7 to 14 uA (design) | 11.8 uA | 12.0 uA | 7.3 uA | 11.2 uA | startup |
 
-The tt and ff_cold staircases, the nominal gain and the gate figures come from `signoff sim`. The hysteresis, phase margins, start-up figures, the supply power, the ss_hot staircase and the gain samples come from a clean-clone run of `.ci/run`, whose staircase and conversion runs at the other corners were stopped by the benches' earlier 40-minute limits. The ss_cold staircase comes from an earlier `signoff run` with a looser time-step setting that was later dropped. In the ss_hot staircase, code 7 came out for the ideal 8 at the lowest level, and every other code was exact. In that run, 6 of the 30 gain samples gave no figure because a DC operating point was not found. At tt the conversion bench placed the freezes at 40 to 191 ns, the flash freeze at 220 ns and EOC at 246 ns (`signoff sim`, conversion bench at tt). It then stopped at the step onto the stage-1 lower trip point, where code 104 was registered against 103 for the settled input, so the conversion time is unmet and listed in `signoff/pending`. Every CI run prints them.
+All rows come from one clean-clone run of `.ci/run` (empty HOME, 56 minutes on 8 cores), except the gate figures and the loaded op-amp gain, which come from `signoff sim` of the gate and gain benches. In the ss_hot staircase, code 7 came out for the ideal 8 at the lowest level, and every other code was exact. The conversion bench stops its run at the first step whose registered code differs from the code of the settled input. At tt that was the step onto the stage-1 lower trip point, and at ff_cold the step onto the stage-2 upper trip point, so the conversion time is unmet and listed in `signoff/pending`. The cause is the slow settling of the stages after a forced decision. Six of the 30 gain samples gave no figure because ngspice found no DC operating point. Every CI run prints these figures.
 
 The staircase at typical, from `make` (staircase bench at tt, schematic), drawn by `tools/plot_staircase.py` from the run's table:
 
@@ -103,8 +105,7 @@ The figures of each bench are computed by `benches/measure.py` from the table th
 
 ## Known limits of this first cut
 
-- A decision that a freeze forces at a stage-1 trip point can move the registered code by 1 LSB, because the chain settles slowly (about 100 ns to 1 mV for each stage).
-
+- A decision that a freeze forces at a trip point can move the registered code by 1 LSB, because the chain settles slowly (about 100 ns to 1 mV for each stage).
 - The real-number model, its DNL and ENOB benches, the logic's bench around the model and its OpenROAD flow are not built, and neither is the layout of stage 1. The rows that need them, and the planted faults, are in `signoff/pending`.
 - The EOC block's run flop can wake up set at power-up and make one conversion, which ends by itself about 250 ns later.
 - Under a 3-sigma comparator offset in the EOC block, EOC can come within a few ns of the flash freeze. The margin is 26 ns at tt and 21 ns at ff_cold against about 24 ns of combined offset-driven timing error.

@@ -12,34 +12,34 @@ rvcm vcm_s vcm 5
 vrefh vrefh_s 0 0.9
 rrefh vrefh_s vrefh 5
 
-* ramp at 0.15 mV/ns with the latches open, then eight slots of 900 ns:
-* a step with a start of conversion, and a second conversion 400 ns later on the settled input
-vramp ramp 0 pwl(0 0.48 400n 0.48 2000n 0.72)
-vwramp wramp 0 pwl(0 1 2000n 1 2001n 0)
-vwlow wlow 0 pwl(0 0 2000n 0 2001n 1 2100n 1 2101n 0 3000n 0 3001n 1 3900n 1 3901n 0
-+ 4700n 0 4701n 1 4800n 1 4801n 0 5600n 0 5601n 1 5700n 1 5701n 0 6500n 0 6501n 1 6600n 1 6601n 0
-+ 7400n 0 7401n 1 7500n 1 7501n 0 8300n 0 8301n 1 8400n 1 8401n 0)
-vwhigh whigh 0 pwl(0 0 2100n 0 2101n 1 3000n 1 3001n 0)
-vwl1 wl1 0 pwl(0 0 3900n 0 3901n 1 4700n 1 4701n 0)
-vwl1p wl1p 0 pwl(0 0 4800n 0 4801n 1 5600n 1 5601n 0)
-vwh1 wh1 0 pwl(0 0 5700n 0 5701n 1 6500n 1 6501n 0)
-vwh1p wh1p 0 pwl(0 0 6600n 0 6601n 1 7400n 1 7401n 0)
-vwh2 wh2 0 pwl(0 0 7500n 0 7501n 1 8300n 1 8301n 0)
-vwl2 wl2 0 pwl(0 0 8400n 0 8401n 1 9200n 1)
+* ramp at 0.15 mV/ns with the latches open, then eight slots of 800 ns, each a step with a start of conversion,
+* a second conversion 350 ns later on the settled input, and 100 ns at the low end before the next slot
+vramp ramp 0 pwl(0 0.505 250n 0.505 1650n 0.715)
+vwramp wramp 0 pwl(0 1 1650n 1 1651n 0)
+vwlow wlow 0 pwl(0 0 1650n 0 1651n 1 1800n 1 1801n 0 2500n 0 2501n 1 3400n 1 3401n 0
++ 4100n 0 4101n 1 4200n 1 4201n 0 4900n 0 4901n 1 5000n 1 5001n 0 5700n 0 5701n 1 5800n 1 5801n 0
++ 6500n 0 6501n 1 6600n 1 6601n 0 7300n 0 7301n 1 7400n 1 7401n 0 8100n 0 8101n 1)
+vwhigh whigh 0 pwl(0 0 1800n 0 1801n 1 2500n 1 2501n 0)
+vwl1 wl1 0 pwl(0 0 3400n 0 3401n 1 4100n 1 4101n 0)
+vwl1p wl1p 0 pwl(0 0 4200n 0 4201n 1 4900n 1 4901n 0)
+vwh1 wh1 0 pwl(0 0 5000n 0 5001n 1 5700n 1 5701n 0)
+vwh1p wh1p 0 pwl(0 0 5800n 0 5801n 1 6500n 1 6501n 0)
+vwh2 wh2 0 pwl(0 0 6600n 0 6601n 1 7300n 1 7301n 0)
+vwl2 wl2 0 pwl(0 0 7400n 0 7401n 1 8100n 1 8101n 0)
 bvin vin_s 0 v = v(wramp)*v(ramp) + v(wlow)*{0.3+0.5*lsb} + v(whigh)*{0.9-0.5*lsb}
 + + v(wl1)*v(hold_l1) + v(wl1p)*(v(hold_l1)+{lsb/2}) + v(wh1)*v(hold_h1) + v(wh1p)*(v(hold_h1)+{lsb/2})
 + + v(wh2)*v(hold_h2) + v(wl2)*v(hold_l2)
 rin vin_s vin 10
-vsoc1 soc soc_mid pulse(0 {vdd} 2100n 1n 1n 50n 900n)
-vsoc2 soc_mid 0 pulse(0 {vdd} 2500n 1n 1n 50n 900n)
+vsoc1 soc soc_mid pulse(0 {vdd} 1800n 1n 1n 50n 800n)
+vsoc2 soc_mid 0 pulse(0 {vdd} 2150n 1n 1n 50n 800n)
 vrst rst_n 0 pwl(0 0 100n {vdd} 150n {vdd} 151n 0 200n 0 201n {vdd})
 
 * trip points held during the ramp: stage 1 rising, stage 2 falling while stage 1 sits at d = 0
 evin vin_copy 0 vin 0 1
-bctl_l1 ctl_l1 0 v = (v(l1) < {vdd/2} && time < 2u) ? 1 : 0
-bctl_h1 ctl_h1 0 v = (v(h1) < {vdd/2} && time < 2u) ? 1 : 0
-bctl_h2 ctl_h2 0 v = (v(l1) > {vdd/2} && v(h1) < {vdd/2} && v(h2) > {vdd/2} && time < 2u) ? 1 : 0
-bctl_l2 ctl_l2 0 v = (v(l1) > {vdd/2} && v(h1) < {vdd/2} && v(l2) > {vdd/2} && time < 2u) ? 1 : 0
+bctl_l1 ctl_l1 0 v = (v(l1) < {vdd/2} && time < 1.65u) ? 1 : 0
+bctl_h1 ctl_h1 0 v = (v(h1) < {vdd/2} && time < 1.65u) ? 1 : 0
+bctl_h2 ctl_h2 0 v = (v(l1) > {vdd/2} && v(h1) < {vdd/2} && v(h2) > {vdd/2} && time < 1.65u) ? 1 : 0
+bctl_l2 ctl_l2 0 v = (v(l1) > {vdd/2} && v(h1) < {vdd/2} && v(l2) > {vdd/2} && time < 1.65u) ? 1 : 0
 sl1 vin_copy hold_l1 ctl_l1 0 track
 sh1 vin_copy hold_h1 ctl_h1 0 track
 sh2 vin_copy hold_h2 ctl_h2 0 track
@@ -50,17 +50,17 @@ chh2 hold_h2 0 1p
 chl2 hold_l2 0 1p
 .model track sw(vt=0.5 vh=0.1 ron=100 roff=1e15)
 
-xadc vin vrefl vcm vrefh soc busy eoc h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3 vdd 0 dawpa_adc
+xadc vin vrefl vcm vrefh soc rst_n busy eoc h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3 vdd 0 dawpa_adc
 
 * logic in Icarus behind bridges, vectors most significant bit first
 abridge_in [rst_n busy eoc h6 h5 h4 h3 h2 h1 l6 l5 l4 l3 l2 l1 q3 q2 q1]
 + [d_rst_n d_busy d_eoc d_h6 d_h5 d_h4 d_h3 d_h2 d_h1 d_l6 d_l5 d_l4 d_l3 d_l2 d_l1 d_q3 d_q2 d_q1] bridge_in
-.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 alogic [d_rst_n d_busy d_eoc d_h6 d_h5 d_h4 d_h3 d_h2 d_h1 d_l6 d_l5 d_l4 d_l3 d_l2 d_l1 d_q3 d_q2 d_q1]
 + [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dawpa_logic.vvp"]
 abridge_out [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid] [c7 c6 c5 c4 c3 c2 c1 c0 valid] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 cbusy busy 0 20f
 ceoc eoc 0 20f
 
@@ -70,11 +70,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save vin soc c0 c1 c2 c3 c4 c5 c6 c7 valid eoc busy hold_l1 hold_h1 hold_h2 hold_l2
-+ xadc.fz1 xadc.fz2 xadc.fz3 xadc.fz4 xadc.fz5 xadc.fz6 xadc.fzq vdd
-tran 0.5n 9200n uic
+save vin c0 c1 c2 c3 c4 c5 c6 c7 valid eoc busy hold_l1 hold_h1 hold_h2 hold_l2 vdd
++ xadc.fz1 xadc.fz2 xadc.fz3 xadc.fz4 xadc.fz5 xadc.fz6 xadc.fzq xadc.r6 h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6
+tran 2n 8200n uic
 wrdata conversion.txt v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(valid) v(vdd) v(vin) v(eoc) v(busy)
 + v(hold_l1) v(hold_h1) v(hold_h2) v(hold_l2)
-+ v(xadc.fz1) v(xadc.fz2) v(xadc.fz3) v(xadc.fz4) v(xadc.fz5) v(xadc.fz6) v(xadc.fzq)
++ v(xadc.fz1) v(xadc.fz2) v(xadc.fz3) v(xadc.fz4) v(xadc.fz5) v(xadc.fz6) v(xadc.fzq) v(xadc.r6)
++ v(h1) v(h2) v(h3) v(h4) v(h5) v(h6) v(l1) v(l2) v(l3) v(l4) v(l5) v(l6)
+rusage totalcputime
 .endc
 .end

@@ -1,7 +1,10 @@
 DAWPA end-of-conversion block under start-of-conversion sequences
 
 * supply ramps up first, since the comparators have no reliable operating point
+* the run flop is then forced set by a charge pulse while rst_n is low, and rst_n is released 30 ns later
 vdd vdd 0 pwl(0 0 100n {vdd})
+vrst rst_n 0 pwl(0 0 150n 0 151n {vdd})
+iforce 0 xeoc.run pwl(0 0 110n 0 111n 200u 119n 200u 120n 0)
 vrefl vrefl_s 0 0.3
 rrefl vrefl_s vrefl 5
 vrefh vrefh_s 0 0.9
@@ -51,7 +54,7 @@ adrive [reactive] [reactive_a] driver
 bsoc soc_s 0 v = max(v(timed), v(reactive_a))
 rsoc soc_s soc 50
 
-xeoc soc busy eoc fz1 fz2 fz3 fz4 fz5 fz6 fzq vrefl vrefh ib vdd 0 dawpa_eoc
+xeoc soc rst_n busy eoc fz1 fz2 fz3 fz4 fz5 fz6 fzq vrefl vrefh ib vdd 0 dawpa_eoc
 cfz1 fz1 0 40f
 cfz2 fz2 0 40f
 cfz3 fz3 0 40f
@@ -62,14 +65,26 @@ cfzq fzq 0 40f
 ceoc eoc 0 20f
 cbusy busy 0 20f
 
+* logic in Icarus behind bridges, raw bits low
+abridge_in [rst_n busy eoc] [d_rst_n d_busy d_eoc] bridge_in
+.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+alogic [d_rst_n d_busy d_eoc zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero]
++ [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/dawpa_logic.vvp"]
+azero zero low
+.model low d_pulldown
+abridge_out [d_valid] [valid] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+
 .option method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save vdd soc busy eoc fz1 fz6 fzq
+save vdd soc busy eoc fz1 fz6 fzq valid
 tran 0.1n 4600n uic
-wrdata eoc.txt v(vdd) v(soc) v(busy) v(eoc) v(fz1) v(fz6) v(fzq)
+wrdata eoc.txt v(vdd) v(soc) v(busy) v(eoc) v(fz1) v(fz6) v(fzq) v(valid)
+rusage totalcputime
 .endc
 .end

@@ -1,6 +1,7 @@
 DAWPA first-stage gain at the VIN pin over the three DAC segments
 
-vdd vdd 0 {vdd}
+* supply ramps up first and every level is reached by a transient, so no sample depends on an operating point
+vdd vdd 0 pwl(0 0 100n {vdd})
 vrefl vrefl_s 0 0.3
 rrefl vrefl_s vrefl 5
 vvcm vcm_s 0 0.6
@@ -8,7 +9,12 @@ rvcm vcm_s vcm 5
 vrefh vrefh_s 0 0.9
 rrefh vrefh_s vrefh 5
 vfz fz 0 0
-vin vin_s 0 0.6
+
+* eight held levels, each 40 mV or more from a trip point, the first long enough for the bias to settle to a few uV
+* the pairs 10 mV apart at each end give the op-amp gain at 0.9 and 0.3 V out
+vin vin_s 0 pwl(0 0.305
++ 1450n 0.305 1451n 0.315 1700n 0.315 1701n 0.48 1950n 0.48 1951n 0.56 2200n 0.56 2201n 0.64
++ 2450n 0.64 2451n 0.71 2700n 0.71 2701n 0.885 2950n 0.885 2951n 0.895 3200n 0.895)
 rin vin_s vin 10
 
 xbias ib1 ib2 ib3 ib4 ib5 ib6 ibf ibe vdd 0 dawpa_bias
@@ -25,23 +31,16 @@ rload r2 vcm 40k
 cw1 r1 0 20f
 cw2 r2 0 20f
 
-.option reltol=1e-5
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* short sweeps inside each segment, so no sweep crosses a trip point
-* stop 0.1 mV past the last point, which rounding can drop
-dc vin 0.305 0.3151 0.01
-wrdata gain1.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
-dc vin 0.32 0.4801 0.16
-wrdata gain2.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
-dc vin 0.56 0.6401 0.08
-wrdata gain3.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
-dc vin 0.71 0.8801 0.17
-wrdata gain4.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
-dc vin 0.885 0.8951 0.01
-wrdata gain5.txt v(vin_s) v(vin) v(r1) v(xstage1.xstage.sum) v(vcm)
+save vin_s vin r1 xstage1.xstage.sum vcm
+tran 1n 3200n uic
+let amp_error = v(xstage1.xstage.sum) - v(vcm)
+wrdata gain.txt v(vin_s) v(vin) v(r1) amp_error
+rusage totalcputime
 .endc
 .end

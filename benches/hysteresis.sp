@@ -40,5 +40,6 @@ option numdgt=7
 save vin h1 l1 t675 t525 vdd
 tran 0.5n 4500n
 wrdata hysteresis.txt v(vin) v(h1) v(l1) v(t675) v(t525) v(vdd)
+rusage totalcputime
 .endc
 .end

@@ -100,7 +100,7 @@ def supply_half(table):
     return column(table, "v(vdd)")[-1] / 2
 
 
-STAIRCASE = {"first": 880e-9, "period": 500e-9, "count": 16, "step": 15, "offset": 8}
+STAIRCASE = {"first": 780e-9, "period": 400e-9, "count": 16, "step": 15, "offset": 8}
 
 
 def staircase(table, first, period, count, step, offset):
@@ -118,27 +118,67 @@ def staircase(table, first, period, count, step, offset):
     return rows, worst
 
 
-def conversion(table, first_soc, slot, slots, second):
-    """Start-of-conversion to valid for two conversions a slot; the second sees a settled input."""
+LSB = 0.6 / 256
+CONVERSION = {"first": 1800.5e-9, "slot": 800e-9, "slots": 8, "second": 350e-9}
+DAC = {1: 0.3, 0: 0.6, -1: 0.9}
+
+
+def ideal_code(vin):
+    return min(255, max(0, math.floor((vin - 0.3) / LSB + 1e-9)))
+
+
+def residue_error(vin, decisions, residue):
+    """Last residue against the ideal residue of the same decisions, referred to the input, in LSB."""
+    ideal = vin
+    for decision in decisions:
+        ideal = 0.6 - 2 * (ideal - 0.6) - (DAC[decision] - 0.6)
+    return (residue - ideal) / 2 ** len(decisions) / LSB
+
+
+def decisions_at(table, at, half):
+    time = column(table, "time")
+    found = []
+    for stage in range(1, 7):
+        high = value_at(time, column(table, f"v(h{stage})"), at) > half
+        low = value_at(time, column(table, f"v(l{stage})"), at) > half
+        found.append(int(high) + int(low) - 1)
+    return found
+
+
+def conversion(table, first_soc, slot, slots, second, tolerance):
+    """Two conversions a slot, each judged against the ideal code of its held level and by its residue error."""
     half = supply_half(table)
     time = column(table, "time")
     valid = column(table, "v(valid)")
-    rows = []
+    rows, failures = [], []
     for index in range(slots):
-        codes = []
         for number in range(2):
             start = first_soc + index * slot + number * second
             ready = first_crossing(time, valid, half, "rise", after=start,
                                    what=f"valid after slot {index} conversion {number}")
             if ready - start > second:
                 raise MeasureError(f"slot {index} conversion {number} gave no valid code in time")
+            vin = value_at(time, column(table, "v(vin)"), start)
             code = code_at(table, start + second - 1e-8, half)
-            codes.append(code)
-            rows.append((index, number, code, ready - start))
-        if codes[0] != codes[1]:
-            raise MeasureError(f"slot {index}: registered code {codes[0]} differs from settled code {codes[1]}")
-    worst = max(row[3] for row in rows)
-    return rows, worst
+            freeze = first_crossing(time, column(table, "v(xadc.fzq)"), half, "rise", after=start,
+                                    what=f"flash freeze in slot {index}")
+            residue = residue_error(vin, decisions_at(table, freeze, half),
+                                    value_at(time, column(table, "v(xadc.r6)"), freeze))
+            error = code - ideal_code(vin)
+            rows.append((index, number, vin, code, error, residue, ready - start))
+            if abs(error) > tolerance or abs(residue) > 0.5:
+                failures.append(f"slot {index} conversion {number}")
+    differences = [rows[2 * index][3] - rows[2 * index + 1][3] for index in range(slots)]
+    worst = max(row[6] for row in rows)
+    return rows, differences, worst, failures
+
+
+def code_tolerance():
+    """The specification allows 1 LSB of code error at typical and 2 LSB at every other corner."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise MeasureError("SIGNOFF_CORNER is not set, so the code tolerance is unknown")
+    return 1 if corner == "tt" else 2
 
 
 def event_times(table, start, nets):
@@ -158,6 +198,9 @@ def hysteresis(table, bit, threshold):
     down = value_at(time, vin, first_crossing(time, out, half, "fall", what=bit))
     centre = (up + down) / 2 - column(table, threshold)[-1]
     return up, down, up - down, centre
+
+
+LOOP_CP_AT = 10e6
 
 
 def phase_margin(table):
@@ -189,34 +232,49 @@ def node_capacitance(table, at):
     return (unit * (1 / beta - 4)).imag / (2 * math.pi * at)
 
 
-def swept(sweep, values, at):
-    """Value at a point that the sweep must contain, so no value is read across a trip point."""
-    for point, value in zip(sweep, values):
-        if abs(point - at) < 1e-6:
-            return value
-    raise MeasureError(f"the sweep has no point at {at:g}")
+def feedback_factor(table, at):
+    frequency = column(table, "frequency")
+    return complex(value_at(frequency, column(table, "beta_re"), at), value_at(frequency, column(table, "beta_im"), at))
 
 
-def stage_gain(table, segments):
-    sweep = column(table, "v(vin_s)")
-    pin = column(table, "v(vin)")
-    out = column(table, "v(r1)")
+def unit_capacitance(table, at):
+    """Lead capacitance of the reference unit, from its admittance into a held summing node."""
+    frequency = column(table, "frequency")
+    return value_at(frequency, column(table, "yunit_im"), at) / (2 * math.pi * at)
+
+
+GAIN_HOLDS = ((0.305, 1450e-9), (0.315, 1700e-9), (0.48, 1950e-9), (0.56, 2200e-9),
+              (0.64, 2450e-9), (0.71, 2700e-9), (0.885, 2950e-9), (0.895, 3200e-9))
+
+
+def held(table, holds, level, name):
+    """Value at the end of the hold of one input level; the source must sit at that level then."""
+    ends = dict(holds)
+    if level not in ends:
+        raise MeasureError(f"no hold at {level:g} V")
+    at = ends[level] - 2e-9
+    time = column(table, "time")
+    source = value_at(time, column(table, "v(vin_s)"), at)
+    if abs(source - level) > 1e-6:
+        raise MeasureError(f"the source is at {source:g} V, not {level:g} V, at the end of its hold")
+    return value_at(time, column(table, name), at)
+
+
+def stage_gain(table, holds, segments):
     gains = []
     for low, high in segments:
-        gain = (swept(sweep, out, high) - swept(sweep, out, low)) / (swept(sweep, pin, high) - swept(sweep, pin, low))
-        gains.append(gain)
+        change_out = held(table, holds, high, "v(r1)") - held(table, holds, low, "v(r1)")
+        change_in = held(table, holds, high, "v(vin)") - held(table, holds, low, "v(vin)")
+        gains.append(change_out / change_in)
     worst = max(100 * abs(gain / -2 - 1) for gain in gains)
     return gains, worst
 
 
-def amplifier_gain(table, low, high):
-    sweep = column(table, "v(vin_s)")
-    out = column(table, "v(r1)")
-    error = [s - c for s, c in zip(column(table, "v(xstage1.xstage.sum)"), column(table, "v(vcm)"))]
-    change = swept(sweep, error, high) - swept(sweep, error, low)
+def amplifier_gain(table, holds, low, high):
+    change = held(table, holds, high, "amp_error") - held(table, holds, low, "amp_error")
     if change == 0:
         raise MeasureError("no change at the amplifier input")
-    return abs((swept(sweep, out, high) - swept(sweep, out, low)) / change)
+    return abs((held(table, holds, high, "v(r1)") - held(table, holds, low, "v(r1)")) / change)
 
 
 def settle_time(table, current, ramp_end, band):
@@ -233,6 +291,28 @@ def settle_time(table, current, ramp_end, band):
     return max(0.0, last - ramp_end), final
 
 
+def settling(table, net, start, band):
+    """Time from start until the signal stays within the band of its last value, and the step it made."""
+    time = column(table, "time")
+    values = column(table, net)
+    if start <= time[0] or start >= time[-1]:
+        raise MeasureError(f"{start:g} lies outside the table")
+    final = values[-1]
+    distance = [abs(value - final) for value in values]
+    last = None
+    for index in range(len(time) - 1):
+        if time[index + 1] > start and distance[index] > band:
+            last = index
+    if last is None:
+        settled = start
+    else:
+        a, b = distance[last], distance[last + 1]
+        settled = max(start, time[last] + (time[last + 1] - time[last]) * (a - band) / (a - b))
+    if settled > start + 0.75 * (time[-1] - start):
+        raise MeasureError(f"{net} is not settled over the last quarter of the record")
+    return settled - start, final - value_at(time, values, start)
+
+
 def average_power(table, start, stop):
     time = column(table, "time")
     current = column(table, "i(vdd)")
@@ -246,19 +326,6 @@ def average_power(table, start, stop):
             middle = (a + b) / 2
             energy += -value_at(time, current, middle) * value_at(time, supply, middle) * (b - a)
     return energy / (stop - start)
-
-
-def join_tables(tables):
-    joined = {name: [] for name in tables[0]}
-    for table in tables:
-        if set(table) != set(joined):
-            raise MeasureError("the tables to join have different columns")
-        for name, values in table.items():
-            joined[name].extend(values)
-    scale = joined[next(iter(joined))]
-    if any(b < a for a, b in zip(scale, scale[1:])):
-        raise MeasureError("the joined tables overlap")
-    return joined
 
 
 def merge_tables(first, second):
@@ -294,6 +361,19 @@ def sequence(table, settle):
     return len(edges), rows
 
 
+def unstarted(table, release, settle):
+    """End-of-conversion edges and VALID between the release of reset and the first start of conversion."""
+    half = supply_half(table)
+    time = column(table, "time")
+    first_soc = first_crossing(time, column(table, "v(soc)"), half, "rise", after=settle, what="soc")
+    if first_soc <= release:
+        raise MeasureError("the first start of conversion comes before the release of reset")
+    ends = [end for end in crossings(time, column(table, "v(eoc)"), half, "rise", after=release) if end < first_soc]
+    valid = column(table, "v(valid)")
+    raised = any(value > half for t, value in zip(time, valid) if release <= t < first_soc)
+    return len(ends), int(raised)
+
+
 def table_path(name):
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{name}.txt")
 
@@ -319,13 +399,21 @@ def report(bench):
     elif bench == "conversion":
         table = read_table(table_path("conversion"))
         for name in ("hold_l1", "hold_h1", "hold_h2", "hold_l2"):
-            print(f"trip point {name[5:]} {value_at(column(table, 'time'), column(table, f'v({name})'), 1.99e-6):.5f} V")
+            print(f"trip point {name[5:]} {value_at(column(table, 'time'), column(table, f'v({name})'), 1.64e-6):.5f} V")
         nets = [f"v(xadc.fz{k})" for k in range(1, 7)] + ["v(xadc.fzq)", "v(eoc)"]
-        for net, delay in event_times(table, 2.1005e-6, nets):
+        for net, delay in event_times(table, CONVERSION["first"], nets):
             print(f"full-scale step {net} at {delay * 1e9:.1f} ns")
-        rows, worst = conversion(table, first_soc=2.1005e-6, slot=900e-9, slots=8, second=400e-9)
-        for index, number, code, delay in rows:
-            print(f"slot {index} conversion {number} code {code:3d} valid after {delay * 1e9:.1f} ns")
+        rows, differences, worst, failures = conversion(table, first_soc=CONVERSION["first"], slot=CONVERSION["slot"],
+                                                        slots=CONVERSION["slots"], second=CONVERSION["second"],
+                                                        tolerance=code_tolerance())
+        for index, number, vin, code, error, residue, delay in rows:
+            print(f"slot {index} conversion {number} vin {vin:.5f} V code {code:3d} error {error:+d} LSB"
+                  f" residue error {residue:+.3f} LSB valid after {delay * 1e9:.1f} ns")
+        for index, difference in enumerate(differences):
+            print(f"slot {index} difference between conversions {difference:+d} LSB")
+        print(f"residue_error_lsb = {max(abs(row[5]) for row in rows):.3f}")
+        if failures:
+            raise MeasureError("code or residue error out of tolerance in " + ", ".join(failures))
         print(f"time_ns = {worst * 1e9:.2f}")
     elif bench == "hysteresis":
         table = read_table(table_path("hysteresis"))
@@ -334,19 +422,38 @@ def report(bench):
             print(f"comparator {bit} trips {up:.5f} {down:.5f} V centre error {centre * 1e3:.2f} mV")
             print(f"hysteresis_mv = {width * 1e3:.3f}")
     elif bench == "loop":
-        for stage in range(1, 7):
+        for stage in (1, 2, 6):
             table = merge_tables(read_table(table_path(f"loop{stage}v")), read_table(table_path(f"loop{stage}i")))
             crossover, margin = phase_margin(table)
+            low = column(table, "frequency")[0]
+            cp = node_capacitance(table, LOOP_CP_AT)
+            cu = unit_capacitance(table, LOOP_CP_AT)
             print(f"loop {stage} crossover {crossover / 1e6:.1f} MHz")
             print(f"phase_margin_deg = {margin:.2f}")
-            print(f"sum_node_cap_ff = {node_capacitance(table, 50e6) * 1e15:.1f}")
+            print(f"beta_dc = {abs(feedback_factor(table, low)):.4f}")
+            print(f"beta_crossover = {abs(feedback_factor(table, crossover)):.4f}")
+            print(f"sum_node_cap_ff = {cp * 1e15:.1f}")
+            print(f"unit_cap_ff = {cu * 1e15:.1f}")
+            print(f"cp_over_cu = {cp / cu:.3f}")
+            print(f"noise_gain = {1 / abs(feedback_factor(table, low)):.3f}")
+    elif bench == "step":
+        table = read_table(table_path("step"))
+        flip = first_crossing(column(table, "time"), column(table, "v(fz1)"), supply_half(table), "fall",
+                              after=500e-9, what="v(fz1)")
+        first, step = settling(table, "v(r1)", flip, 1e-3)
+        if abs(step) < 0.25:
+            raise MeasureError(f"stage 1 moved {step * 1e3:.1f} mV at the release, so its dac did not flip")
+        second, excursion = settling(table, "v(r2)", flip, 1e-3)
+        print(f"stage 1 output step {step * 1e3:.1f} mV, stage 2 output step {excursion * 1e3:.1f} mV")
+        print(f"settle_ns = {first * 1e9:.2f}")
+        print(f"settle_stage2_ns = {second * 1e9:.2f}")
     elif bench == "gain":
-        table = join_tables([read_table(table_path(f"gain{part}")) for part in (1, 2, 3, 4, 5)])
-        gains, worst = stage_gain(table, ((0.32, 0.48), (0.56, 0.64), (0.71, 0.88)))
+        table = read_table(table_path("gain"))
+        gains, worst = stage_gain(table, GAIN_HOLDS, ((0.305, 0.48), (0.56, 0.64), (0.71, 0.895)))
         for number, gain in enumerate(gains):
             print(f"segment {number} gain {gain:.5f}")
-        high = amplifier_gain(table, 0.305, 0.315)
-        low = amplifier_gain(table, 0.885, 0.895)
+        high = amplifier_gain(table, GAIN_HOLDS, 0.305, 0.315)
+        low = amplifier_gain(table, GAIN_HOLDS, 0.885, 0.895)
         print(f"opamp_gain_db_out_0v9 = {20 * math.log10(high):.2f}")
         print(f"opamp_gain_db_out_0v3 = {20 * math.log10(low):.2f}")
         print(f"four_over_a_pct = {400 / min(high, low):.4f}")
@@ -358,7 +465,11 @@ def report(bench):
         print(f"bias_ua = {final * 1e6:.3f}")
         print(f"settle_us = {max(fast, slow) * 1e6:.3f}")
     elif bench == "eoc":
-        edges, rows = sequence(read_table(table_path("eoc")), settle=700e-9)
+        table = read_table(table_path("eoc"))
+        ends, raised = unstarted(table, release=151e-9, settle=700e-9)
+        print(f"unstarted_eoc = {ends}")
+        print(f"unstarted_valid = {raised}")
+        edges, rows = sequence(table, settle=700e-9)
         for edge, count, freeze in rows:
             print(f"edge at {edge * 1e9:.1f} ns gave {count} end of conversion, first freeze after {freeze * 1e9:.1f} ns")
         print(f"soc_edges = {edges}")

@@ -13,8 +13,9 @@ rrefh vrefh_s vrefh 5
 vin vin_s 0 pwl(0 0.36 900n 0.36 901n 0.52 1400n 0.52 1401n 0.68 1900n 0.68 1901n 0.84)
 rin vin_s vin 10
 vsoc soc 0 pulse(0 {vdd} 410n 1n 1n 50n 500n)
+vrst rst_n 0 pwl(0 0 100n {vdd} 150n {vdd} 151n 0 200n 0 201n {vdd})
 
-xadc vin vrefl vcm vrefh soc busy eoc h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3 vdd 0 dawpa_adc
+xadc vin vrefl vcm vrefh soc rst_n busy eoc h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3 vdd 0 dawpa_adc
 cbusy busy 0 20f
 ceoc eoc 0 20f
 
@@ -25,7 +26,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save i(vdd) vdd
-tran 0.5n 2400n uic
+tran 2n 2400n uic
 wrdata power.txt i(vdd) v(vdd)
+rusage totalcputime
 .endc
 .end

@@ -36,5 +36,6 @@ option numdgt=7
 save i(vmf) i(vms)
 tran 10n 130u uic
 wrdata startup.txt i(vmf) i(vms)
+rusage totalcputime
 .endc
 .end

@@ -8,36 +8,30 @@ xm2 left inp tail vss sg13_lv_nmos w=12u l=1u ng=3                  ; wide for l
 xm3 right inn tail vss sg13_lv_nmos w=12u l=1u ng=3                 ; wide for low vgs, leaves the tail 0.1 V at 0.45 V and ss_cold
 
 * hysteresis load
-xm4 left left vdd vdd sg13_lv_pmos w=1.8u l=0.35u ng=6              ; low vsg keeps the pair saturated at 0.75 V
-xm5 right right vdd vdd sg13_lv_pmos w=1.8u l=0.35u ng=6            ; low vsg keeps the pair saturated at 0.75 V
-xm6 left right vdd vdd sg13_lv_pmos w=3.3u l=0.35u ng=11            ; 11 to 6 fingers sets the hysteresis
-xm7 right left vdd vdd sg13_lv_pmos w=3.3u l=0.35u ng=11            ; 11 to 6 fingers sets the hysteresis
-c1 left vss 5f
-c2 right vss 5f
+xm4 left left vdd vdd sg13_lv_pmos w=2.4u l=0.35u ng=8              ; low vsg keeps the pair saturated at 0.75 V
+xm5 right right vdd vdd sg13_lv_pmos w=2.4u l=0.35u ng=8            ; low vsg keeps the pair saturated at 0.75 V
+xm6 left right vdd vdd sg13_lv_pmos w=4.2u l=0.35u ng=14            ; 14 to 8 fingers sets the hysteresis
+xm7 right left vdd vdd sg13_lv_pmos w=4.2u l=0.35u ng=14            ; 14 to 8 fingers sets the hysteresis
 
 * swing clamp
 * the clamp holds the off side of the load about 0.3 V below vdd, so a decision does not wait for that node to slew
 * through a whole load threshold. Its gate comes from a replica so that it is off near the trip point, where any
 * conductance between the two sides takes away hysteresis.
 xm8 left clamp right vdd sg13_lv_pmos w=2u l=0.35u                  ; passes the cross current of the off side
-xm9 replica replica vdd vdd sg13_lv_pmos w=28.8u l=0.35u ng=16      ; 16 times the load, sets the clamp margin
+xm9 replica replica vdd vdd sg13_lv_pmos w=38.4u l=0.35u ng=16      ; 16 times the load, sets the clamp margin
 xm10 clamp clamp replica vdd sg13_lv_pmos w=2u l=0.35u              ; copy of the clamp
 xm11 clamp vbn vss vss sg13_lv_nmos w=0.15u l=2u                    ; about 0.75 uA, smallest mirror
-c3 clamp vss 5f
 
 * output stage
-xm12 stage left vdd vdd sg13_lv_pmos w=1.8u l=0.35u ng=6            ; copy of the load, slews the output
-xm13 mirror right vdd vdd sg13_lv_pmos w=1.8u l=0.35u ng=6          ; copy of the load, slews the output
+xm12 stage left vdd vdd sg13_lv_pmos w=2.4u l=0.35u ng=8            ; copy of the load, slews the output
+xm13 mirror right vdd vdd sg13_lv_pmos w=2.4u l=0.35u ng=8          ; copy of the load, slews the output
 xm14 mirror mirror vss vss sg13_lv_nmos w=0.5u l=0.5u               ; small diode for a fast mirror node
 xm15 stage mirror vss vss sg13_lv_nmos w=0.5u l=0.5u                ; matches the diode
-c4 mirror vss 5f
-c5 stage vss 5f
 
 * inverters
 xm16 middle stage vdd vdd sg13_lv_pmos w=1u l=0.13u                 ; small gate load on the output stage
 xm17 middle stage vss vss sg13_lv_nmos w=0.5u l=0.13u               ; small gate load on the output stage
 xm18 out middle vdd vdd sg13_lv_pmos w=2u l=0.13u                   ; drives the latch and its wire
 xm19 out middle vss vss sg13_lv_nmos w=1u l=0.13u                   ; drives the latch and its wire
-c6 middle vss 5f
 
 .ends dawpa_comparator

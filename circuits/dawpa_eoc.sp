@@ -1,4 +1,4 @@
-.subckt dawpa_eoc soc busy eoc fz1 fz2 fz3 fz4 fz5 fz6 fzq vrefl vrefh ib vdd vss
+.subckt dawpa_eoc soc rst_n busy eoc fz1 fz2 fz3 fz4 fz5 fz6 fzq vrefl vrefh ib vdd vss
 
 * comparator bias
 xmref ib ib vss vss sg13_lv_nmos w=2u l=2u                           ; reference diode for the l=2u mirrors
@@ -7,11 +7,11 @@ xmref ib ib vss vss sg13_lv_nmos w=2u l=2u                           ; reference
 * The ramp starts a fifth of the span above vrefl, set by the resistor ratio, so that
 * seven freezes and eoc fit between 0.45 and 0.75 V on one exponential. The comparator
 * inputs see 11 kOhm, so their node gets its own reset switch.
-xrtop1 vrefh top1 vss rppd w=2u l=107u                               ; five equal units set tau with the mim
-xrtop2 top1 top2 vss rppd w=2u l=107u                                ; unit
-xrtop3 top2 top3 vss rppd w=2u l=107u                                ; unit
-xrtop4 top3 ramp vss rppd w=2u l=107u                                ; unit
-xrstart ramp charge vss rppd w=2u l=107u                             ; one unit of five lifts the start
+xrtop1 vrefh top1 vss rppd w=2u l=99.5u                              ; five equal units set tau with the mim, 28 ns a stage
+xrtop2 top1 top2 vss rppd w=2u l=99.5u                               ; unit
+xrtop3 top2 top3 vss rppd w=2u l=99.5u                               ; unit
+xrtop4 top3 ramp vss rppd w=2u l=99.5u                               ; unit
+xrstart ramp charge vss rppd w=2u l=99.5u                            ; one unit of five lifts the start
 xcramp charge vss cap_cmim w=40u l=40u                               ; 2.4 pF, large against kickback and injection
 xcspeed ramp charge cap_cmim w=18u l=18u                             ; 0.5 pF, cuts comparator kickback and lag
 xmreset charge resetg vrefl vss sg13_lv_nmos w=20u l=0.13u ng=10     ; resets 2.4 pF within 5 ns at ss_cold
@@ -96,14 +96,22 @@ xmckp clk socb vdd vdd sg13_lv_pmos w=1u l=0.13u                     ; minimum, 
 cwsb socb vss 5f
 cwck clk vss 5f
 
+* reset inverter
+* rst_n clears both latches of the run flop, so a flop that wakes up set gives no EOC without an accepted SOC
+xmrsn reset rst_n vss vss sg13_lv_nmos w=0.5u l=0.13u                ; minimum
+xmrsp reset rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u                  ; minimum
+cwrs reset vss 5f
+
 * run flop, master open while soc is low
 * eoc clears both latches, so soc held high cannot set run again after the reset
 xmt1n d socb master vss sg13_lv_nmos w=0.5u l=0.13u                  ; minimum tg
 xmt1p d clk master vdd sg13_lv_pmos w=0.5u l=0.13u                   ; minimum tg
-xmm2n1 masterb master mstack vss sg13_lv_nmos w=0.5u l=0.13u         ; nand with eocb, two in series
-xmm2n2 mstack eocb vss vss sg13_lv_nmos w=0.5u l=0.13u               ; nand with eocb, two in series
+xmm2n1 masterb master mstack vss sg13_lv_nmos w=0.75u l=0.13u        ; nand3 with eocb and rst_n, three in series
+xmm2n2 mstack eocb mreset vss sg13_lv_nmos w=0.75u l=0.13u           ; nand3 with eocb and rst_n, three in series
+xmm2n3 mreset rst_n vss vss sg13_lv_nmos w=0.75u l=0.13u             ; nand3 with eocb and rst_n, three in series
 xmm2p1 masterb master vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; minimum nand
 xmm2p2 masterb eocb vdd vdd sg13_lv_pmos w=0.5u l=0.13u              ; minimum nand
+xmm2p3 masterb rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u             ; minimum nand
 xmmfn masterf masterb vss vss sg13_lv_nmos w=0.3u l=0.13u            ; weak keeper
 xmmfp masterf masterb vdd vdd sg13_lv_pmos w=0.3u l=0.13u            ; weak keeper
 xmt2n masterf clk master vss sg13_lv_nmos w=0.3u l=0.13u             ; keeper tg
@@ -116,8 +124,10 @@ xmt3n masterb clk slave vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum t
 xmt3p masterb socb slave vdd sg13_lv_pmos w=0.5u l=0.13u             ; minimum tg
 xms2n1 run slave vss vss sg13_lv_nmos w=0.5u l=0.13u                 ; minimum nor
 xms2n2 run eoc vss vss sg13_lv_nmos w=0.5u l=0.13u                   ; minimum nor
-xms2p1 run slave sstack vdd sg13_lv_pmos w=1u l=0.13u                ; nor with eoc, two in series
-xms2p2 sstack eoc vdd vdd sg13_lv_pmos w=1u l=0.13u                  ; nor with eoc, two in series
+xms2n3 run reset vss vss sg13_lv_nmos w=0.5u l=0.13u                 ; minimum nor
+xms2p1 run slave sstack vdd sg13_lv_pmos w=1.5u l=0.13u              ; nor3 with eoc and reset, three in series
+xms2p2 sstack eoc sreset vdd sg13_lv_pmos w=1.5u l=0.13u             ; nor3 with eoc and reset, three in series
+xms2p3 sreset reset vdd vdd sg13_lv_pmos w=1.5u l=0.13u              ; nor3 with eoc and reset, three in series
 xmsfn slavef run vss vss sg13_lv_nmos w=0.3u l=0.13u                 ; weak keeper
 xmsfp slavef run vdd vdd sg13_lv_pmos w=0.3u l=0.13u                 ; weak keeper
 xmt4n slavef socb slave vss sg13_lv_nmos w=0.3u l=0.13u              ; keeper tg

@@ -22,7 +22,4 @@ xm12 q y vdd vdd sg13_lv_pmos w=2u l=0.13u
 xm13 qb q vss vss sg13_lv_nmos w=1u l=0.13u
 xm14 qb q vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-cw1 fzb vss 5f
-cw2 x vss 5f
-cw3 y vss 5f
 .ends

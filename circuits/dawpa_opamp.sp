@@ -45,14 +45,4 @@ xm_out_n out out1 vss vss sg13_lv_nmos w={16u*scale} l=1u ng=4 $ 100 uA, strong 
 xm_out_p out vbp_out vdd vdd sg13_lv_pmos w={400u*scale} l=1u ng=40 $ low density for 180 mV at 0.9 V out
 xr_zero out1 comp vss rppd w=1u l=19u $ 5 kOhm, left-half-plane zero, more costs gain margin
 xc_miller comp out cap_cmim w={16u*(3+2*scale)/5} l=16u $ 0.39 pF at scale 1, grows as 0.6 + 0.4 scale so stage 1 runs faster
-
-* wiring estimate
-cw_tail tail vss 5f
-cw_fold_l fold_l vss 5f
-cw_fold_r fold_r vss 5f
-cw_mirror mirror vss 5f
-cw_out1 out1 vss 5f
-cw_sink_l sink_l vss 5f
-cw_sink_r sink_r vss 5f
-cw_vbp_out vbp_out vss 5f
 .ends dawpa_opamp

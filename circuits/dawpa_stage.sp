@@ -1,4 +1,4 @@
-.subckt dawpa_stage vin out fb vrefl vcm vrefh vth vtl fz h l ib vdd vss scale=1 wu=1u lu=307.5u
+.subckt dawpa_stage vin out fb vrefl vcm vrefh vth vtl fz h l ib vdd vss scale=1 wu=1u lu=38.2u ls=62u
 
 * bias reference, 10 uA from the generator
 xmref ib ib vss vss sg13_lv_nmos w=2u l=2u
@@ -12,6 +12,12 @@ xui2 vin sum vrefl vss dawpa_unit wu={wu} lu={lu}
 xuf fb sum vrefl vss dawpa_unit wu={wu} lu={lu}
 xud dac sum vrefl vss dawpa_unit wu={wu} lu={lu}
 
+* shunt of Ru Cu/Cp with no lead capacitor, so beta stays flat above the units' corner
+xrs1 sum shunt1 vss rppd w={wu} l={ls}             ; four unit segments in the unit row
+xrs2 shunt1 shunt2 vss rppd w={wu} l={ls}          ; segment
+xrs3 shunt2 shunt3 vss rppd w={wu} l={ls}          ; segment
+xrs4 shunt3 vcm vss rppd w={wu} l={ls}             ; ls from the measured Cp, recompute after extraction
+
 * comparators at 0.675 and 0.525 V
 xch vin vth hraw ib vdd vss dawpa_comparator
 xcl vin vtl lraw ib vdd vss dawpa_comparator
@@ -20,26 +26,6 @@ xcl vin vtl lraw ib vdd vss dawpa_comparator
 xlh hraw fz h hb vdd vss dawpa_latch
 xll lraw fz l lb vdd vss dawpa_latch
 
-* dac decode, vcm for l and not h
-xm1 nmid h vdd vdd sg13_lv_pmos w=2u l=0.13u
-xm2 mid lb nmid vdd sg13_lv_pmos w=2u l=0.13u
-xm3 mid h vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm4 mid lb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm5 midb mid vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm6 midb mid vdd vdd sg13_lv_pmos w=1u l=0.13u
-
-* dac mux: each gate under Ru/1000 where it conducts
-xm7 vrefl h dac vss sg13_lv_nmos w=16u l=0.13u      ; 0.3 V, NMOS carries it
-xm8 vrefl hb dac vdd sg13_lv_pmos w=4u l=0.13u
-xm9 vcm mid dac vss sg13_lv_nmos w=2u l=0.13u       ; no current at d = 0
-xm10 vcm midb dac vdd sg13_lv_pmos w=4u l=0.13u
-xm11 vrefh lb dac vss sg13_lv_nmos w=4u l=0.13u
-xm12 vrefh l dac vdd sg13_lv_pmos w=40u l=0.13u     ; 0.9 V, PMOS carries it
-
-cw1 sum vss 5f
-cw2 dac vss 5f
-cw3 hraw vss 5f
-cw4 lraw vss 5f
-cw5 midb vss 5f
-cw6 mid vss 5f
+* dac: vrefl for h, vcm for l and not h, vrefh for neither
+xmux h hb l lb dac vrefl vcm vrefh vdd vss dawpa_mux
 .ends

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation only. The table keeps every fault that held for the plan, its severity, the fix taken, and the test or run that covers it. R1 to R8 come from the first review, C1 to C5 from the second.
+The plan was reviewed twice before design work, by reading and hand calculation only, and the first landed circuit was reviewed once more. The table keeps every fault that held, its severity, the fix taken, and the test or run that covers it. R1 to R8 come from the first review of the plan, C1 to C5 from the second, and FL1 to FL7 from the review of the first landed circuit.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,38 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - medium
      - Both bits reset to the same value and a flag, cleared by RST_N and set by EOC, gates VALID.
      - logic test (tests/logic), first conversion of the staircase
+   * - FL1
+     - The summing-node capacitance beside the lead capacitors makes the feedback factor fall from one quarter at DC to about 0.17 above the units' corner near 4 MHz, so a 300 mV step leaves a tail of a few percent with about 40 ns and needs 100 to 114 ns to settle to 1 mV.
+     - high
+     - A plain rppd shunt from the summing node to VCM of Ru Cu/Cp, with no lead capacitor, makes the feedback factor flat from DC to beyond crossover. Cp is taken from the feedback factor's plateau. The freeze schedule was derived again from the new settling.
+     - step bench at every corner (settling to 1 mV after a DAC flip), loop bench (feedback factor at DC and at crossover), conversion bench
+   * - FL2
+     - At a trip point two conversions of the same held level can legitimately differ by 1 LSB, and the conversion bench demanded equal codes, so the row read unmet whether or not the chain had settled.
+     - high
+     - Each code is judged against the ideal code of its own held level with the code row's tolerance at that corner. The residue error at the flash freeze, referred to the input, fails a slot above 0.5 LSB. The difference of the two conversions of a slot is printed.
+     - conversion bench, and its tests with a case on a code edge and a case of a 3 LSB settling error
+   * - FL3
+     - Six of the 30 gain samples found no DC operating point, and the loop and hysteresis benches reached theirs only through the transient fallback.
+     - high
+     - The gain bench reaches every level by a transient from a supply ramp. The loop bench is given a true DC operating point and prints the op-amp output and summing-node voltages beside each margin.
+     - gain row with a figure from each of its 30 samples, loop bench at every corner
+   * - FL4
+     - A clean-clone CI run cost about 400 CPU-minutes, which a 2-core machine cannot finish within CI's two hours.
+     - high
+     - The chain benches run faster and shorter, and the whole CI run is held under 200 CPU-minutes.
+     - .ci/run prints the CPU minutes of the whole run and of each bench
+   * - FL5
+     - At d = -1 the NMOS of the VREFH mux gate is nearly off, and the PMOS alone is 0.32 % of Ru at tt and 0.49 % at ss_cold against 0.1 %.
+     - medium
+     - The mux has its own cell with a much wider, buffered VREFH PMOS and a wider VREFL NMOS.
+     - gate bench, each mux path over Ru at every corner
+   * - FL6
+     - A run flop that wakes up set makes a conversion without a start, and if RST_N is released before its EOC, the logic registers a code and raises VALID.
+     - medium
+     - RST_N clears both latches of the run flop.
+     - eoc bench, run flop forced set at power-up and RST_N released before the would-be EOC, counting EOC and VALID
+   * - FL7
+     - The main command failed after 35 minutes, because signoff sim returns non-zero while the staircase prints no model figure.
+     - medium
+     - make prints the sixteen codes against the ideal ones and exits by the project's own judgement of the codes.
+     - make on a clean clone

@@ -51,7 +51,7 @@ A 0.8 pF Miller capacitor gave only 23 MHz of unity-gain frequency. It went down
 Stage settling slower than planned
 ----------------------------------
 
-A 300 mV step of a closed stage settles to 1 mV in 100 to 114 ns, against about 30 ns in the plan. The summing-node capacitance (input pair, gates and resistor parasitics) against the 0.5 pF lead capacitors makes the feedback factor fall from one quarter at DC to about 0.17 above the units' corner near 4 MHz, which leaves a slow doublet in the closed loop. An ideal 86 MHz amplifier in the same network takes 108 ns, so the cause is the network. Three recorded attempts (a 0.8 pF Miller capacitor, 0.39 pF with the nulling resistor, and a shunt unit from the summing node to VCM) gave 113, 98 and 86 to 90 ns. The freeze schedule spaces the stages by 30 ns and relies on the redundancy to absorb the tail. The conversion bench shows that this is not enough after a forced decision. A step onto the stage-1 lower trip point registers 104 for 103 at tt, and a step onto the stage-2 upper trip point registers 115 for 114 at ff_cold, so the conversion time stays unmet.
+A 300 mV step of a closed stage settled to 1 mV in 100 to 114 ns, against about 30 ns in the plan. The summing-node capacitance Cp (input pair, gates and resistor parasitics, 0.94 pF in stage 1) beside the 0.47 pF lead capacitors made the feedback factor fall from one quarter at DC to about 0.17 above the units' corner near 4 MHz, which left a slow doublet in the closed loop. Three attempts that kept the network (a 0.8 pF Miller capacitor, 0.39 pF with a nulling resistor, and a shunt unit with its own lead capacitor) gave 113, 98 and 86 to 90 ns. The fix is a plain rppd shunt from the summing node to VCM of Ru Cu/Cp with no lead capacitor, which makes the feedback factor flat from DC up (0.166 at DC and at crossover in stage 1 at tt). The step bench now gives 52 ns at tt and 73 ns at ss_hot for a forced DAC flip of stage 1. What remains is the disturbance from stage 2's comparators and DAC as its input swings through its trip points.
 
 EOC ramp starting at VREFL
 --------------------------
@@ -88,12 +88,38 @@ Chain benches past their time limit
 
 A staircase run takes about 33 CPU minutes at tt on its own, and with eight chain runs side by side on eight cores it needs over 40 minutes of wall time, so the 40-minute limits of the staircase and conversion benches stopped four of the staircases and all the conversions. Setting ``xtrtol=7`` (the bridges otherwise force trtol to 1) saved about 30 % but stopped the tt and ff_cold staircases with "timestep too small", so it was dropped. The limits are now 90 minutes for the staircase and 100 for the conversion bench.
 
-Gain samples without an operating point
----------------------------------------
-
-In the first clean-clone CI run, 6 of the 30 mismatch samples of the gain bench gave no figure. In each, the operating point of one of the five short DC sweeps failed (gmin and source stepping failed, then the transient fallback stopped with "timestep too small"). In one sample the failed sweep left a table of a single row. Each sweep now stops 0.1 mV past its last point as a precaution against rounding, but that does not fix the cause. The operating point is still open and is written in the gain_error row of signoff/pending.
-
 Code moved by a forced first-stage decision
 -------------------------------------------
 
 At tt, a step onto the lower trip point of stage 1 registered code 104, where a second conversion of the settled input gave 103, and the conversion bench stopped. The freeze forces the slow stage-1 decision, and the residue then swings by 0.3 V, but the chain behind it has not settled to within one LSB by the freeze of the flash. The cause is the slow stage settling (about 100 ns to 1 mV). This is not fixed yet and is listed in signoff/pending.
+
+Summing-node capacitance that moved with the corner
+---------------------------------------------------
+
+The loop bench's estimate of Cp moved from 141 fF at ss_cold to 630 fF at ff_cold. The load stages returned their output current through a 40 kOhm resistor into the 5 Ohm VCM source, which moved VCM in the AC run and corrupted the feedback factor. The loads now end on their own 0.6 V source, and the feedback factor is taken relative to VCM. Cp of stage 1 then reads 0.89 to 0.96 pF at the four corners on the schematic.
+
+DAC mux paths over their resistance budget
+------------------------------------------
+
+At d = -1 the NMOS of the VREFH gate is nearly off, and the 40 um PMOS alone was 0.32 % of Ru at tt and 0.49 % at ss_cold. The mux now has its own cell with a 160 um PMOS behind a buffer. The VCM path was 0.55 % at ss_cold, because its NMOS sees only 0.48 V of gate drive there. A 400 um NMOS at L = 0.3 um behind its own buffer brings it to 0.077 % at ss_cold and 0.094 % with fast passives at the same corner.
+
+Gain samples without an operating point
+---------------------------------------
+
+In the first clean-clone CI run, 6 of the 30 mismatch samples of the gain bench gave no figure, because the operating point of one of its five DC sweeps failed. The bench now reaches each level by a transient from a supply ramp. Its first version held the first level for 450 ns, which was too short for the bias to settle to a few microvolts, so the op-amp gain at 0.9 V out read 58 to 64 dB instead of about 87 dB, and the first segment's gain error 0.28 % instead of 0.09 %. The first hold is now 1.45 us.
+
+Run flop forced set by initial conditions
+-----------------------------------------
+
+The first test of the run flop's reset set the flop with initial conditions at a supply step. A glitch of EOC in the first nanosecond cleared the flop again, so the test passed with the flop's reset removed and proved nothing. The eoc bench now ramps the supply and sets the flop with a short charge pulse while RST_N is low. Without the reset gating it gives one EOC and VALID before any SOC, and with it none.
+
+Stage 1 hysteresis over the limit on the first layout
+-----------------------------------------------------
+
+The first drawn stage 1 ran every net to a common vertical bus, which put 100 to 170 fF on each comparator node against the 5 fF estimate. The slower comparators widened the measured window to 42.7 and 49.1 mV at tt, over the 45 mV limit. The PMOS rows now face their NMOS rows across one shared channel, the NMOS and PMOS of each block are aligned, each net has its own Metal4 vertical near its terminals, and same-net fingers are joined on Metal2, which brings the comparator nodes to about 40 fF.
+
+Stage 1 layout against the design rules
+---------------------------------------
+
+Three rules failed in the first drawn stage: via pads on short fingers under the Metal1 minimum area (now 0.29 by 0.34 um), the op-amp's 200 um resistor split into pieces off the 5 nm grid (segment lengths now snapped to 10 nm), and the buried n layer under the two well taps 2.5 um apart where 3.2 um is required (now 4.5 um).
+

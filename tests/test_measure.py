@@ -100,33 +100,104 @@ def test_staircase_without_valid_fails(tmp_path):
 
 # conversion
 
-def conversion_table(tmp_path, delays, codes):
-    events = []
-    for index, (delay, code) in enumerate(zip(delays, codes)):
+LSB = 0.6 / 256
+
+
+def ideal_decisions(vin):
+    decisions, residue = [], vin
+    for _ in range(6):
+        decision = 1 if residue > 0.675 else (0 if residue > 0.525 else -1)
+        decisions.append(decision)
+        residue = 0.6 - 2 * (residue - 0.6) - ({1: 0.3, 0: 0.6, -1: 0.9}[decision] - 0.6)
+    return decisions, residue
+
+
+def conversion_table(tmp_path, conversions, vdd=1.2):
+    """Each conversion (vin, delay, code, residue error in LSB) starts 400 ns after the one before."""
+    names = (["time", "v(vdd)", "v(vin)"] + [f"v(c{bit})" for bit in range(8)] + ["v(valid)", "v(xadc.fzq)", "v(xadc.r6)"]
+             + [f"v(h{stage})" for stage in range(1, 7)] + [f"v(l{stage})" for stage in range(1, 7)])
+    rows = []
+    for step in range(1000 + 400 * len(conversions)):
+        time = step * 1e-9
+        index = min(len(conversions) - 1, max(0, int((time - 1e-6) // 400e-9)))
         start = 1e-6 + index * 400e-9
-        events.append((start + 5e-9, code, 0))
-        events.append((start + delay, code, 1))
-    times = [step * 1e-9 for step in range(0, 1000 + 400 * len(delays))]
-    return measure.read_table(write_table(tmp_path / "c.txt", DIGITAL, digital_rows(times, events)))
+        vin, delay, code, error = conversions[index]
+        previous = conversions[index - 1][2] if index else 0
+        shown = code if time >= start + delay else previous
+        decisions, residue = ideal_decisions(vin)
+        frozen = time >= start + 220e-9
+        rows.append([time, vdd, vin] + [vdd * ((shown >> bit) & 1) for bit in range(8)]
+                    + [vdd * (time >= start + delay), vdd * frozen, residue + error * 64 * LSB]
+                    + [vdd * (d == 1) for d in decisions] + [vdd * (d >= 0) for d in decisions])
+    return measure.read_table(write_table(tmp_path / "c.txt", names, rows))
+
+
+def test_ideal_code_known():
+    assert [measure.ideal_code(v) for v in (0.3, 0.6, 0.9, 0.3 + 8.5 * LSB, 0.25)] == [0, 128, 255, 8, 0]
+
+
+@pytest.mark.parametrize("error", [1.0, -1.0])
+def test_residue_error_sign_and_scale(error):
+    decisions, residue = ideal_decisions(0.61)
+    assert measure.residue_error(0.61, decisions, residue + error * 64 * LSB) == pytest.approx(error, abs=1e-6)
 
 
 @pytest.mark.parametrize("delays", [(250e-9, 200e-9), (200e-9, 250e-9)])
 def test_conversion_takes_longest(tmp_path, delays):
-    table = conversion_table(tmp_path, delays, (77, 77))
-    _, worst = measure.conversion(table, 1e-6, 800e-9, 1, 400e-9)
+    vin = 0.3 + 77.5 * LSB
+    table = conversion_table(tmp_path, [(vin, delays[0], 77, 0), (vin, delays[1], 77, 0)])
+    rows, differences, worst, failures = measure.conversion(table, 1e-6, 800e-9, 1, 400e-9, 1)
     assert worst == pytest.approx(250e-9, abs=2e-9)
+    assert failures == [] and differences == [0]
 
 
-def test_conversion_stops_on_changed_code(tmp_path):
-    table = conversion_table(tmp_path, (200e-9, 200e-9), (77, 78))
-    with pytest.raises(measure.MeasureError):
-        measure.conversion(table, 1e-6, 800e-9, 1, 400e-9)
+def test_conversion_accepts_a_code_edge(tmp_path):
+    vin = 0.3 + 103.98 * LSB
+    table = conversion_table(tmp_path, [(vin, 250e-9, 104, 0.2), (vin, 250e-9, 103, 0)])
+    rows, differences, worst, failures = measure.conversion(table, 1e-6, 800e-9, 1, 400e-9, 1)
+    assert failures == []
+    assert differences == [1]
+    assert [row[4] for row in rows] == [1, 0]
+
+
+def test_conversion_fails_a_settling_error(tmp_path):
+    vin = 0.3 + 60.5 * LSB
+    table = conversion_table(tmp_path, [(vin, 250e-9, 60, 3.0), (vin, 250e-9, 60, 0)])
+    rows, _, _, failures = measure.conversion(table, 1e-6, 800e-9, 1, 400e-9, 1)
+    assert rows[0][5] == pytest.approx(3.0, abs=0.01)
+    assert failures == ["slot 0 conversion 0"]
+
+
+def test_conversion_tolerance_follows_corner(tmp_path):
+    vin = 0.3 + 60.5 * LSB
+    table = conversion_table(tmp_path, [(vin, 250e-9, 62, 0), (vin, 250e-9, 60, 0)])
+    assert measure.conversion(table, 1e-6, 800e-9, 1, 400e-9, 1)[3] == ["slot 0 conversion 0"]
+    assert measure.conversion(table, 1e-6, 800e-9, 1, 400e-9, 2)[3] == []
 
 
 def test_conversion_without_valid_fails(tmp_path):
-    table = conversion_table(tmp_path, (500e-9, 200e-9), (77, 77))
+    vin = 0.3 + 77.5 * LSB
+    table = conversion_table(tmp_path, [(vin, 500e-9, 77, 0), (vin, 200e-9, 77, 0)])
     with pytest.raises(measure.MeasureError):
-        measure.conversion(table, 1e-6, 800e-9, 1, 400e-9)
+        measure.conversion(table, 1e-6, 800e-9, 1, 400e-9, 1)
+
+
+def test_conversion_without_residue_fails(tmp_path):
+    vin = 0.3 + 77.5 * LSB
+    table = conversion_table(tmp_path, [(vin, 250e-9, 77, 0), (vin, 250e-9, 77, 0)])
+    del table["v(xadc.r6)"]
+    with pytest.raises(measure.MeasureError):
+        measure.conversion(table, 1e-6, 800e-9, 1, 400e-9, 1)
+
+
+def test_code_tolerance_by_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert measure.code_tolerance() == 1
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    assert measure.code_tolerance() == 2
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(measure.MeasureError):
+        measure.code_tolerance()
 
 
 # hysteresis
@@ -198,38 +269,84 @@ def test_node_capacitance_from_beta(tmp_path):
     assert measure.node_capacitance(table, at) == pytest.approx(node_c, rel=1e-3)
 
 
+def shunted_stage_table(tmp_path, unit_c, node_c, unit_r, shunt_r):
+    names = ["frequency", "tv_re", "tv_im", "ti_re", "ti_im", "beta_re", "beta_im", "yunit_re", "yunit_im"]
+    rows = []
+    for frequency in (1e3, 1e6, 10e6, 100e6):
+        omega = 2 * math.pi * frequency
+        unit = 1 / unit_r + 1j * omega * unit_c
+        beta = unit / (4 * unit + 1 / shunt_r + 1j * omega * node_c)
+        rows.append([frequency, 1, 0, 1, 0, beta.real, beta.imag, unit.real, unit.imag])
+    return measure.read_table(write_table(tmp_path / "b.txt", names, rows))
+
+
+def test_feedback_factor_flat_with_matched_shunt(tmp_path):
+    table = shunted_stage_table(tmp_path, 0.5e-12, 0.25e-12, 80e3, 160e3)
+    assert abs(measure.feedback_factor(table, 1e3)) == pytest.approx(1 / 4.5, rel=1e-4)
+    assert abs(measure.feedback_factor(table, 100e6)) == pytest.approx(1 / 4.5, rel=1e-4)
+
+
+def test_feedback_factor_falls_without_shunt(tmp_path):
+    table = shunted_stage_table(tmp_path, 0.5e-12, 0.5e-12, 80e3, 1e15)
+    assert abs(measure.feedback_factor(table, 1e3)) == pytest.approx(0.25, rel=1e-3)
+    assert abs(measure.feedback_factor(table, 100e6)) == pytest.approx(0.2, rel=1e-2)
+
+
+def test_unit_capacitance_known(tmp_path):
+    table = shunted_stage_table(tmp_path, 0.47e-12, 0.9e-12, 80e3, 40e3)
+    assert measure.unit_capacitance(table, 10e6) == pytest.approx(0.47e-12, rel=1e-6)
+
+
+def test_feedback_factor_outside_table_fails(tmp_path):
+    table = shunted_stage_table(tmp_path, 0.5e-12, 0.5e-12, 80e3, 40e3)
+    with pytest.raises(measure.MeasureError):
+        measure.feedback_factor(table, 1e9)
+
+
 # gain
 
-def gain_table(tmp_path, gains):
+def gain_table(tmp_path, gains, holds=measure.GAIN_HOLDS):
     rows = []
-    for step in range(241):
-        sweep = 0.3 + step * 2.5e-3
+    for step in range(3201):
+        time = step * 1e-9
+        sweep = next(level for level, end in holds if time <= end + 1e-12)
         pin = sweep - 1e-4
         x = pin - 0.6
         decision = -1 if pin < 0.525 else (0 if pin < 0.675 else 1)
         gain = gains[decision + 1]
-        out = 0.6 + gain * (x - decision * 0.15) + 0.0 * decision
+        out = 0.6 + gain * (x - decision * 0.15)
         error = -(out - 0.6) / 20000.0
-        rows.append([sweep, pin, out, 0.6 + error, 0.6])
-    names = ["v(vin_s)", "v(vin)", "v(r1)", "v(xstage1.xstage.sum)", "v(vcm)"]
+        rows.append([time, sweep, pin, out, error])
+    names = ["time", "v(vin_s)", "v(vin)", "v(r1)", "amp_error"]
     return measure.read_table(write_table(tmp_path / "g.txt", names, rows))
+
+
+SEGMENTS = ((0.305, 0.48), (0.56, 0.64), (0.71, 0.895))
 
 
 @pytest.mark.parametrize("gains", [(-2.0, -2.004, -1.99), (-1.99, -2.004, -2.0)])
 def test_stage_gain_worst_segment(tmp_path, gains):
-    found, worst = measure.stage_gain(gain_table(tmp_path, gains), ((0.32, 0.48), (0.56, 0.64), (0.71, 0.88)))
+    found, worst = measure.stage_gain(gain_table(tmp_path, gains), measure.GAIN_HOLDS, SEGMENTS)
     assert found == pytest.approx(list(gains), abs=1e-6)
     assert worst == pytest.approx(0.5, abs=1e-4)
 
 
-def test_gain_needs_swept_points(tmp_path):
+def test_gain_needs_held_levels(tmp_path):
     table = gain_table(tmp_path, (-2, -2, -2))
     with pytest.raises(measure.MeasureError):
-        measure.stage_gain(table, ((0.321, 0.48),))
+        measure.stage_gain(table, measure.GAIN_HOLDS, ((0.321, 0.48),))
+
+
+def test_gain_source_off_its_level_fails(tmp_path):
+    shifted = tuple((level + 0.01, end) for level, end in measure.GAIN_HOLDS)
+    table = gain_table(tmp_path, (-2, -2, -2), holds=shifted)
+    with pytest.raises(measure.MeasureError):
+        measure.stage_gain(table, measure.GAIN_HOLDS, SEGMENTS)
 
 
 def test_amplifier_gain_known(tmp_path):
-    assert measure.amplifier_gain(gain_table(tmp_path, (-2, -2, -2)), 0.305, 0.315) == pytest.approx(20000, rel=1e-6)
+    table = gain_table(tmp_path, (-2, -2, -2))
+    assert measure.amplifier_gain(table, measure.GAIN_HOLDS, 0.305, 0.315) == pytest.approx(20000, rel=1e-6)
 
 
 # start-up and power
@@ -261,15 +378,6 @@ def test_average_power_sign_and_size(tmp_path):
 
 
 # joining runs
-
-def test_join_tables_in_order(tmp_path):
-    first = measure.read_table(write_table(tmp_path / "a.txt", ["v(vin_s)", "v(r1)"], [[0.3, 0.9], [0.4, 0.7]]))
-    second = measure.read_table(write_table(tmp_path / "b.txt", ["v(vin_s)", "v(r1)"], [[0.5, 0.6], [0.6, 0.4]]))
-    joined = measure.join_tables([first, second])
-    assert joined["v(vin_s)"] == [0.3, 0.4, 0.5, 0.6]
-    with pytest.raises(measure.MeasureError):
-        measure.join_tables([second, first])
-
 
 def test_merge_tables_needs_one_scale(tmp_path):
     voltage = measure.read_table(write_table(tmp_path / "v.txt", ["frequency", "tv_re"], [[1e4, 5.0], [1e5, 4.0]]))
@@ -320,6 +428,101 @@ def test_sequence_threshold_follows_settled_supply(tmp_path):
     assert rows[0][2] == pytest.approx(41e-9, abs=2e-9)
 
 
+def unstarted_table(tmp_path, eoc_times, valid_spans, first_soc=800e-9):
+    rows = []
+    for step in range(1000):
+        time = step * 1e-9
+        soc = first_soc <= time < first_soc + 5e-9
+        eoc = any(start <= time < start + 3e-9 for start in eoc_times)
+        valid = any(start <= time < stop for start, stop in valid_spans)
+        rows.append([time, 1.2, 1.2 * soc, 1.2 * eoc, 1.2 * valid])
+    names = ["time", "v(vdd)", "v(soc)", "v(eoc)", "v(valid)"]
+    return measure.read_table(write_table(tmp_path / "u.txt", names, rows))
+
+
+def test_unstarted_counts_ends_after_release_only(tmp_path):
+    table = unstarted_table(tmp_path, [20e-9, 300e-9, 320e-9, 900e-9], [(310e-9, 400e-9)])
+    assert measure.unstarted(table, release=51e-9, settle=0) == (2, 1)
+
+
+def test_unstarted_clean_power_up(tmp_path):
+    table = unstarted_table(tmp_path, [20e-9, 900e-9], [(20e-9, 40e-9), (905e-9, 1000e-9)])
+    assert measure.unstarted(table, release=51e-9, settle=0) == (0, 0)
+
+
+def test_unstarted_without_start_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.unstarted(unstarted_table(tmp_path, [300e-9], [], first_soc=2e-6), release=51e-9, settle=0)
+
+
 def test_sequence_without_edges_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.sequence(sequence_table(tmp_path, [], [], []), 0)
+
+
+# stage settling after a dac flip
+
+def step_rows(flip, tau, size, count=4001, spacing=0.25e-9):
+    rows = []
+    for index in range(count):
+        time = index * spacing
+        fz1 = 1.2 if time < flip else 0.0
+        r1 = 0.4 + (size * (1 - math.exp(-(time - flip) / tau)) if time >= flip else 0.0)
+        r2 = 0.7 + (0.2 * math.exp(-(time - flip) / (2 * tau)) if time >= flip else 0.0)
+        rows.append([time, r1, r2, fz1, 1.2])
+    return rows
+
+
+STEP = ["time", "v(r1)", "v(r2)", "v(fz1)", "v(vdd)"]
+
+
+@pytest.mark.parametrize("size", [0.3, -0.3])
+def test_settling_known_exponential(tmp_path, size):
+    table = measure.read_table(write_table(tmp_path / "s.txt", STEP, step_rows(100e-9, 10e-9, size)))
+    settled, step = measure.settling(table, "v(r1)", 100e-9, 1e-3)
+    assert settled == pytest.approx(10e-9 * math.log(abs(size) / 1e-3), rel=0.02)
+    assert step == pytest.approx(size, rel=1e-3)
+
+
+def test_settling_slower_tail_takes_longer(tmp_path):
+    table = measure.read_table(write_table(tmp_path / "s.txt", STEP, step_rows(100e-9, 10e-9, 0.3)))
+    first, _ = measure.settling(table, "v(r1)", 100e-9, 1e-3)
+    second, _ = measure.settling(table, "v(r2)", 100e-9, 1e-3)
+    assert second == pytest.approx(2 * 10e-9 * math.log(0.2 / 1e-3), rel=0.02)
+    assert second > first
+
+
+def test_settling_unsettled_fails(tmp_path):
+    rows = [[index * 1e-9, 0.6 + 0.01 * (index % 2), 1.2] for index in range(200)]
+    table = measure.read_table(write_table(tmp_path / "s.txt", ["time", "v(r1)", "v(vdd)"], rows))
+    with pytest.raises(measure.MeasureError):
+        measure.settling(table, "v(r1)", 50e-9, 1e-3)
+
+
+def test_settling_start_outside_fails(tmp_path):
+    table = measure.read_table(write_table(tmp_path / "s.txt", STEP, step_rows(100e-9, 10e-9, 0.3)))
+    with pytest.raises(measure.MeasureError):
+        measure.settling(table, "v(r1)", 2e-6, 1e-3)
+
+
+def test_step_report_prints_both_stages(tmp_path, monkeypatch, capsys):
+    rows = step_rows(600e-9, 10e-9, 0.3, count=3401)
+    write_table(tmp_path / "step.txt", STEP, rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.report("step")
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["settle_ns"]) == pytest.approx(10 * math.log(300), rel=0.02)
+    assert float(figures["settle_stage2_ns"]) == pytest.approx(20 * math.log(200), rel=0.02)
+
+
+def test_step_report_without_flip_fails(tmp_path, monkeypatch):
+    write_table(tmp_path / "step.txt", STEP, step_rows(600e-9, 10e-9, 0.01, count=3401))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        measure.report("step")
+
+
+def test_step_report_without_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        measure.report("step")

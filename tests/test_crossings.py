@@ -1,0 +1,26 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import crossings  # noqa: E402
+
+
+def test_figures_read_in_order():
+    text = "loop 1 crossover 20.1 MHz\nphase_margin_deg = 71.5\nphase_margin_deg = -3e1\nx = y\n"
+    assert crossings.figures(text) == [("phase_margin_deg", 71.5), ("phase_margin_deg", -30.0)]
+
+
+def test_verdict_both_bounds():
+    assert crossings.verdict(19.9, (20, 45)) == "missed"
+    assert crossings.verdict(45.1, (20, 45)) == "missed"
+    assert crossings.verdict(30, (20, 45)) == "met"
+    assert crossings.verdict(30, None) == ""
+
+
+def test_failed_run_is_listed(tmp_path):
+    folder = tmp_path / "loop-ff_hot_low" / "spec" / "loop" / "ff_hot_low"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("phase_margin_deg = 50\n")
+    rows = crossings.collect(str(tmp_path), ["loop"], ["ff_hot_low", "ss_cold_bcs"], {"loop.phase_margin_deg": (55, None)})
+    assert rows[0][2:] == ("phase_margin_deg", "50", "at least 55", "missed")
+    assert rows[1][1] == "ss_cold_bcs" and rows[1][5] == "failed"

@@ -1,36 +1,38 @@
 Error budget
 ============
 
-The budget splits the specification's limits into block figures. The plan column is the allocation made before design. The first-cut column gives what the schematic blocks reached, with the run that gave each figure. Block runs named "block deck" were made on the block alone with an ideal bias current and stage-like loads, outside CI; every other run is a bench of ``signoff/dawpa.toml``.
+The budget splits the specification's limits into block figures. The plan column is the allocation made before design. The design column gives what the blocks reach now, with the run that gave each figure. Stage 1 is simulated as extracted from its layout wherever a run names the models configuration. Block runs named "block deck" were made on the block alone with an ideal bias current and stage-like loads, outside CI, on the first cut. Every other run is a bench of ``signoff/dawpa.toml`` or ``signoff/dawpa_stage1.toml``.
 
 First-stage gain error
 ----------------------
 
-The gain-error limit is 0.4 % at the stage's VIN pin, under mismatch and untrimmed. Gain and ratio errors add as follows.
+The gain-error limit is 0.4 % at the stage's VIN pin, under mismatch and untrimmed. The summing-node shunt raises the noise gain of stage 1 from 4 to 6.3, so the op-amp's finite gain costs 6.3/A.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Plan
-     - First cut
+     - Design
      - Run
-   * - Loaded op-amp gain, 4/A
-     - 74 dB minimum, 0.08 %
-     - 87 dB at tt (0.02 %), 79 dB worst at ss_hot
-     - gain bench at tt, op-amp block deck at four corners
-   * - Resistor ratio, unit 2 um by 615 um
+   * - Loaded op-amp gain, 6.3/A
+     - 74 dB minimum, 0.13 % at 6.3/A
+     - 86 dB at tt (0.03 %), 78 dB at ss_hot (0.08 %)
+     - gain bench at tt and ss_hot, extracted stage 1, nominal
+   * - Resistor ratio, unit of eight 2 um by 76.64 um segments
      - 0.13 % at the worst of 30
      - part of the gain bench figure
      - gain bench, 30 samples
    * - Unit gates, mismatch and current dependence
      - under 0.05 %
-     - gate resistance 1.4 % of Ru, falling by 0.05 % of Ru from 0.1 to 8 uA
-     - gate bench at ss_cold
+     - gate resistance 1.25 % of Ru at tt, falling by 0.02 % of Ru from 0.1 to 8 uA
+     - gate bench at tt
    * - Total at the VIN pin
      - 0.26 %
-     - 0.07 to 0.12 % in the samples read so far
-     - gain bench, 30 samples at tt
+     - 0.11 % at tt and 0.15 % at ss_hot nominal, worst of 30 samples in the README
+     - gain bench, extracted stage 1
+
+At ss_hot the first segment (VIN from 0.305 to 0.48 V, output from 0.89 to 0.54 V) has the largest gain error, 0.15 %, against 0.11 % in the segment from 0.71 to 0.895 V. About half of it is 6.3/A at 78 dB, and the rest comes from the resistors and gates at 85 C. At the staircase's lowest level the stage-1 output sits at 0.86 V, where this error moves the residue by about 0.8 mV, or 0.18 LSB referred to the input. Together with the offsets of the later stages this is what the earlier schematic chain showed at ss_hot as code 7 for the ideal 8. The op-amp output is not the cause: its loaded gain at 0.9 V out is 78 dB at ss_hot.
 
 Offsets and redundancy
 ----------------------
@@ -42,20 +44,20 @@ Each stage absorbs a decision error of up to 75 mV at its input. The plan spends
 
    * - Source
      - Plan
-     - First cut
+     - Design
      - Run
    * - Half the hysteresis
      - 22.5 mV at most
-     - 12.9 to 21.1 mV
-     - hysteresis bench at four corners, stage-1 comparators with the bias generator
+     - 11.4 to 19.2 mV on the schematic after the re-centring
+     - hysteresis bench at four corners
    * - Comparator offset, 3 sigma
      - 15 mV
      - 6.1 mV (sigma 2.04 mV)
-     - comparator block deck, 30 mismatch samples at tt
-   * - Previous residue offset, 4 Vos at 3 sigma
-     - 12 mV
-     - 8 to 11 mV (op-amp sigma 0.68 to 0.92 mV)
-     - op-amp block deck, 200 mismatch samples at tt
+     - comparator block deck, 30 mismatch samples at tt, first cut
+   * - Previous residue offset, noise gain times Vos at 3 sigma
+     - 17 mV at a noise gain of 6
+     - 13 to 17 mV (op-amp sigma 0.68 to 0.92 mV, noise gain 5.2 to 6.3)
+     - op-amp block deck, 200 mismatch samples at tt, first cut, and the loop bench's noise gain
    * - Ladder error
      - 2 mV
      - not measured separately
@@ -65,58 +67,74 @@ Each stage absorbs a decision error of up to 75 mV at its input. The plan spends
      - not measured separately
      -
    * - Total
-     - 57 mV
-     - about 45 mV
+     - 61 mV
+     - about 50 mV
      -
 
 Switch resistance
 -----------------
 
-The unit gates cancel in the ratio because every branch has one. Each must drop less than a tenth of its overdrive at the largest unit current, so that its resistance stays the same in every branch. The DAC mux gates are in series with the DAC unit alone and must stay below 0.1 % of Ru, so that a DAC level moves by under 0.3 mV.
+The unit gates cancel in the ratio because every branch has one. Each must drop less than a tenth of its overdrive at the largest unit current, so that its resistance stays the same in every branch. The DAC mux gates are in series with the DAC unit alone and must stay below 0.1 % of Ru, so that a DAC level moves by under 0.3 mV. The VCM path carries no current at d = 0, but it is held to the same figure because it sets the far end of the DAC unit while the chain settles.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Plan
-     - First cut
+     - Design
      - Run
-   * - Gate drop over overdrive at 8 uA, ss_cold
+   * - Gate drop over overdrive at 8 uA
      - under 0.1
-     - 0.046
-     - gate bench at ss_cold
-   * - Mux gate over Ru
+     - 0.020 to 0.046, worst at ss_cold
+     - gate bench at four corners
+   * - VREFL mux path over Ru
      - under 0.1 %
-     - sized by hand, not yet measured by a bench
-     -
+     - 0.031 to 0.068 %
+     - gate bench at four corners
+   * - VCM mux path over Ru
+     - under 0.1 %
+     - 0.010 to 0.077 %, and 0.094 % with fast passives at ss_cold
+     - gate bench at four corners and at the crossing ss_cold_bcs
+   * - VREFH mux path over Ru
+     - under 0.1 %
+     - 0.025 to 0.030 %
+     - gate bench at four corners
 
 Settling against the delay
 --------------------------
 
-Each stage is frozen by its own tap of the ramp, in order, and the flash bits are frozen before EOC. Between two freezes a stage's residue must settle to well within the next stage's redundancy. At the last freeze the whole chain must hold the code within the code row.
+Each stage is frozen by its own tap of the ramp, in order, and the flash bits are frozen before EOC. Between two freezes a stage's residue must settle to well within the next stage's redundancy, which after a forced decision takes about 2.5 loop time constants and a comparator delay. At the flash freeze the first stage's residue must be within about 1.4 mV, so that the whole chain holds the code within half an LSB.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Plan
-     - First cut
+     - Design
      - Run
-   * - Loop time constant, stage 1
-     - 6.4 ns (100 MHz, beta 1/4)
-     - loop crossover 22 MHz, so about 7 ns
-     - loop bench at tt
-   * - Summing-node capacitance
+   * - Summing-node capacitance, stage 1
      - about 0.33 pF plus gates
-     - 0.97 pF in stage 1, 0.53 pF in later stages
-     - loop bench at tt
-   * - 300 mV step settled to 1 mV
+     - 0.89 to 0.96 pF on the schematic, 1.08 pF extracted at tt
+     - loop bench
+   * - Feedback factor of stage 1, DC and crossover
+     - flat
+     - 0.158 and 0.158 at tt with the 34 kOhm shunt, extracted
+     - loop bench
+   * - 300 mV DAC flip of stage 1 settled to 1 mV
+     - 50 ns at tt, 65 ns at the slowest corner
+     - 52 ns at tt, 73 ns at ss_hot, 59 ns at ss_cold, 56 ns at ff_cold
+     - step bench on the schematic, before the shunt was sized from the extracted stage
+   * - Freeze spacing, stage to stage
      - about 30 ns
-     - 100 to 114 ns
-     - op-amp block deck at four corners
+     - 28 ns at tt, 34 ns at ss_hot
+     - EOC block deck (one conversion) at tt and ss_hot
+   * - Flash freeze and EOC after SOC
+     - EOC within 300 ns
+     - 203 and 227 ns at tt, 249 and 279 ns at ss_hot
+     - EOC block deck at tt and ss_hot
    * - Phase margin
      - 60 degrees aim, 55 minimum
-     - 75 to 84 degrees at mid-range
-     - loop bench at tt
+     - 78 to 89 degrees
+     - loop bench at four corners
 
-The summing-node capacitance makes the feedback factor fall from one quarter at DC to about 0.17 in stage 1 above the units' corner near 4 MHz. The closed loop then carries a slow doublet whose tail, about 3 % of a step decaying with roughly 40 ns, sets the 1 mV settling time. The redundancy absorbs it between freezes, but not after a forced decision at a trip point. There the chain is still settling at the flash freeze, and the conversion bench registers a code 1 LSB off the settled one at tt and ff_cold.
+The tail of the first cut came from the doublet between the lead capacitors and the summing-node capacitance. The shunt of Ru Cu/Cp leaves the loop's own time constant, about 9 ns at tt. The step bench misses its design figure by 2 ns at tt and 8 ns at ss_hot. The rest is the disturbance that stage 2 puts back on the stage-1 output when its comparators flip and its DAC switches as its input swings through its trip points. The freeze spacing was cut from 30 to 28 ns, which keeps about 2.5 time constants and a comparator delay between freezes at every corner.

@@ -11,7 +11,7 @@ build/dawpa_logic.vvp: rtl/dawpa_logic.sv
 	iverilog -g2012 -o $@ $<
 
 # signoff sim exits non-zero while the staircase prints no model codes, so the code rows' own verdicts decide
-staircase: logic
+staircase: logic layout
 	signoff sim signoff/dawpa.toml staircase --corner tt > build/staircase-tt.log || true
 	cat build/staircase-tt.log
 	cat build/signoff/dawpa.sim.staircase/spec/staircase/tt/post.log
@@ -38,9 +38,7 @@ CROSSING_BENCHES := startup gate hysteresis step loop eoc
 CROSSING_CORNERS := ff_hot_low ss_cold_bcs ff_cold_wcs
 crossings: logic layout
 	for bench in $(CROSSING_BENCHES); do \
-		for corner in $(CROSSING_CORNERS); do \
-			signoff sim review/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner || true; \
-		done; \
+		signoff sim review/crossings.toml $$bench --corner $$(echo $(CROSSING_CORNERS) | tr ' ' ,) --out build/crossings/$$bench || true; \
 	done
 	python3 tools/crossings.py --benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)"
 

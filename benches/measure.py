@@ -158,7 +158,8 @@ def conversion(table, first_soc, slot, slots, second, tolerance):
                                    what=f"valid after slot {index} conversion {number}")
             if ready - start > second:
                 raise MeasureError(f"slot {index} conversion {number} gave no valid code in time")
-            vin = value_at(time, column(table, "v(vin)"), start)
+            # the input steps with the first start of a slot, so its held level is read where the code is
+            vin = value_at(time, column(table, "v(vin)"), start + second - 1e-8)
             code = code_at(table, start + second - 1e-8, half)
             freeze = first_crossing(time, column(table, "v(xadc.fzq)"), half, "rise", after=start,
                                     what=f"flash freeze in slot {index}")

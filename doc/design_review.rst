@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation only, and the first landed circuit was reviewed once more. The table keeps every fault that held, its severity, the fix taken, and the test or run that covers it. R1 to R8 come from the first review of the plan, C1 to C5 from the second, and FL1 to FL7 from the review of the first landed circuit.
+The plan was reviewed twice before design work, by reading and hand calculation only, and the first landed circuit was reviewed once more. The table keeps every fault that held, its severity, the fix taken, and the test or run that covers it. DR1 to DR8 come from the first review of the plan, C1 to C5 from the second, and FL1 to FL7 from the review of the first landed circuit.
 
 .. list-table::
    :header-rows: 1
@@ -12,42 +12,42 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Severity
      - Fix
      - Covered by
-   * - R1
+   * - DR1
      - At ss, 1.08 V and -40 C a transmission gate at 0.6 V barely conducts, so a unit gate rises to about 3 kOhm and limits near 9 uA, and the first-stage output at VIN = 0.70 V is 0.58 V instead of 0.70 V.
      - high
      - Unit gates are PMOS only, gate at VSS, n-well on VREFL for 0.3 V of forward body bias, sized at ss_cold. Ru is 80 kOhm so a unit carries under 8 uA.
      - gate bench at every corner (gate resistance over Ru at 0.1 and 8 uA, drop over overdrive), then gain and staircase at ss_cold
-   * - R2
+   * - DR2
      - With 66 dB of loop gain, 4/A alone is 0.20 %, and 30 mismatch samples pass the 0.4 % gain-error row with a probability near 0.3.
      - high
      - The op-amp's loaded gain is at least 74 dB at every corner over a 0.3 to 0.9 V output. The gain error is taken at the stage's VIN pin.
      - gain bench, 30 samples, which also prints the loaded op-amp gain at 0.3 and 0.9 V out and 4/A
-   * - R3
+   * - DR3
      - Unit gates sized for ss_cold put 0.5 to 2 pF on the 20 kOhm summing node, whose pole near 37 MHz leaves about 50 degrees of phase margin.
      - high
      - A MIM lead capacitor across every unit keeps the feedback factor near one quarter above the node's own pole.
      - loop bench at every corner, with the summing-node capacitance beside each phase margin
-   * - R4
+   * - DR4
      - A stage-1 input 20 uV past a trip point decides only after about 135 ns at a slow corner, and a flip near EOC corrupts the code by up to 64 LSB.
      - high
      - Every stage comparator drives a latch frozen by a tap of the EOC ramp, and the redundancy absorbs a forced decision.
-     - conversion bench: stage-1 trip points found by a slow ramp, steps onto them and 0.5 LSB past them, a code that differs from the settled code stops the run
-   * - R5
+     - conversion bench: stage-1 and stage-2 trip points found by a slow ramp, steps onto them and 0.5 LSB past the stage-1 ones, each code judged against its held level and the residue error at the flash freeze
+   * - DR5
      - A model stage with one gain and one offset cannot show a DAC level that is 1 % low, which gives a 0.64 LSB DNL step on transistors.
      - medium
      - The model carries three DAC levels and a gain and offset for each segment.
      - not built yet, listed in signoff/pending with the model
-   * - R6
+   * - DR6
      - With a strong-inversion input pair the hysteresis goes as 1/(mu R) and falls to 18 to 19.5 mV at the fast-transistor, slow-resistor crossing.
      - medium
      - The comparator pair and mirrors run in weak or moderate inversion.
-     - hysteresis bench at every corner
-   * - R7
+     - hysteresis bench at every corner, the stage-1 configuration's bench at the crossings ff_hot_low and ss_cold_bcs, and make crossings
+   * - DR7
      - A 20 ns SOC pulse resets the ramp before EOC, SOC held high re-arms the ramp part-way, and VALID cleared by SOC needs a flop that the flow never times.
      - medium
      - An accepted SOC edge sets a transistor flop, edges while busy are ignored, and VALID compares a bit toggled by BUSY with its copy taken by EOC.
      - eoc bench (pulses of 2 and 20 ns, SOC held high, gaps of 2, 10 and 30 ns, SOC while busy, restart 5 ns after BUSY falls) and the logic test
-   * - R8
+   * - DR8
      - The EOC comparator trips at VCM plus half its hysteresis and adds its own delay, so EOC comes 7 to 11 % later than RC ln 2 plus 10 ns.
      - low
      - The timing plan carries both effects.
@@ -56,7 +56,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Stages 2 and 3 (and 4 to 6) shared a freeze. At VIN = 0.5625 V a late decision of stage 2 flips its residue after stage 3 is frozen, and the code is off by 16 LSB.
      - high
      - Each stage is frozen on its own tap of the ramp, in order, spaced by a comparator delay plus op-amp settling.
-     - conversion bench steps onto the stage-2 trip points as well as the stage-1 ones. At ff_cold the stage-2 upper trip point gives 115 for 114 (slow settling, pending)
+     - conversion bench steps onto the stage-2 trip points as well as the stage-1 ones
    * - C2
      - The flash bits were never frozen, so a flash bit that moves 1 ns before EOC can register any mix of 127 and 128.
      - high

@@ -18,7 +18,7 @@ def test_verdict_both_bounds():
 
 
 def test_failed_run_is_listed(tmp_path):
-    folder = tmp_path / "loop-ff_hot_low" / "spec" / "loop" / "ff_hot_low"
+    folder = tmp_path / "loop" / "spec" / "loop" / "ff_hot_low"
     folder.mkdir(parents=True)
     (folder / "post.log").write_text("phase_margin_deg = 50\n")
     rows = crossings.collect(str(tmp_path), ["loop"], ["ff_hot_low", "ss_cold_bcs"], {"loop.phase_margin_deg": (55, None)})

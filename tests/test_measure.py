@@ -132,6 +132,16 @@ def conversion_table(tmp_path, conversions, vdd=1.2):
     return measure.read_table(write_table(tmp_path / "c.txt", names, rows))
 
 
+def test_conversion_reads_the_held_level_after_a_step(tmp_path):
+    vin = 0.3 + 200.5 * LSB
+    table = conversion_table(tmp_path, [(vin, 250e-9, 200, 0), (vin, 250e-9, 200, 0)])
+    time = table["time"]
+    table["v(vin)"] = [0.3 if t < 1e-6 + 1e-9 else vin for t in time]
+    rows, _, _, failures = measure.conversion(table, 1e-6, 800e-9, 1, 400e-9, 1)
+    assert failures == []
+    assert rows[0][2] == pytest.approx(vin)
+
+
 def test_ideal_code_known():
     assert [measure.ideal_code(v) for v in (0.3, 0.6, 0.9, 0.3 + 8.5 * LSB, 0.25)] == [0, 128, 255, 8, 0]
 

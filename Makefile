@@ -18,12 +18,19 @@ staircase: logic layout
 	grep -q '^row code_typical, met' build/staircase-tt.log
 	grep -q '^row code_corners, met' build/staircase-tt.log
 
+# the configurations run side by side, each in its own build/signoff folder, and both verdicts are printed
 test: logic layout
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
-		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
-	done
+		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		cat build/signoff-$$(basename $$config .toml).log; \
+		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
+	done; \
+	exit $$status
 
 # design-review benches that no row reads, so signoff run skips them
 review: logic layout

@@ -1,6 +1,7 @@
 DAWPA stage-1 comparator hysteresis, slow triangle through both trip points
 
-vdd vdd 0 {vdd}
+* supply ramps up first and the run skips the operating point, which the comparators make unreliable
+vdd vdd 0 pwl(0 0 1u {vdd})
 vrefl vrefl_s 0 0.3
 rrefl vrefl_s vrefl 5
 vvcm vcm_s 0 0.6
@@ -9,8 +10,8 @@ vrefh vrefh_s 0 0.9
 rrefh vrefh_s vrefh 5
 vfz fz 0 0
 
-* 0.1 mV/ns, so 5 ns of comparator delay moves a trip by 0.5 mV
-vin vin_s 0 pwl(0 0.49 100n 0.49 2300n 0.71 4500n 0.49)
+* 0.1 mV/ns from 1.5 us, so 5 ns of comparator delay moves a trip by 0.5 mV
+vin vin_s 0 pwl(0 0.49 1.5u 0.49 3.7u 0.71 5.9u 0.49)
 rin vin_s vin 10
 
 xbias ib1 ib2 ib3 ib4 ib5 ib6 ibf ibe vdd 0 dawpa_bias
@@ -38,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vin h1 l1 t675 t525 vdd
-tran 0.5n 4500n
+tran 0.5n 5.9u 1.4u uic
 wrdata hysteresis.txt v(vin) v(h1) v(l1) v(t675) v(t525) v(vdd)
 rusage totalcputime
 .endc

@@ -95,8 +95,8 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - FL4
      - A clean-clone CI run cost about 400 CPU-minutes, which a 2-core machine cannot finish within CI's two hours.
      - high
-     - The chain benches run faster and shorter, and the whole CI run is held under 200 CPU-minutes.
-     - .ci/run prints the CPU minutes of the whole run and of each bench
+     - The staircase holds each level 400 ns instead of 500 ns, the conversion bench has slots of 800 ns instead of 900 ns, and the gain bench runs one transient a sample instead of five operating points. The whole run still costs 655 CPU-minutes, over the 200 asked for, and stays in signoff/pending (ci_cpu_budget).
+     - .ci/run prints the CPU minutes of the whole run and the time of each simulation
    * - FL5
      - At d = -1 the NMOS of the VREFH mux gate is nearly off, and the PMOS alone is 0.32 % of Ru at tt and 0.49 % at ss_cold against 0.1 %.
      - medium

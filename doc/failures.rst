@@ -91,7 +91,7 @@ A staircase run takes about 33 CPU minutes at tt on its own, and with eight chai
 Code moved by a forced first-stage decision
 -------------------------------------------
 
-At tt, a step onto the lower trip point of stage 1 registered code 104, where a second conversion of the settled input gave 103, and the conversion bench stopped. The freeze forces the slow stage-1 decision, and the residue then swings by 0.3 V, but the chain behind it has not settled to within one LSB by the freeze of the flash. The cause is the slow stage settling (about 100 ns to 1 mV). This is not fixed yet and is listed in signoff/pending.
+At tt, a step onto the lower trip point of stage 1 registered code 104, where a second conversion of the settled input gave 103, and the conversion bench stopped. Two causes were found. The chain settled slowly after the forced decision (see the stage settling entry), and the bench demanded equal codes where both 103 and 104 are right for a level 0.1 LSB from their edge. The bench now judges each code against the ideal code of its held level with the code row's tolerance and measures settling as the residue error at the flash freeze. With the shunt, every slot at tt, ss_hot and ss_cold gives the ideal code or one 1 LSB off at a code edge, and a residue error under 0.2 LSB.
 
 Summing-node capacitance that moved with the corner
 ---------------------------------------------------
@@ -122,4 +122,14 @@ Stage 1 layout against the design rules
 ---------------------------------------
 
 Three rules failed in the first drawn stage: via pads on short fingers under the Metal1 minimum area (now 0.29 by 0.34 um), the op-amp's 200 um resistor split into pieces off the 5 nm grid (segment lengths now snapped to 10 nm), and the buried n layer under the two well taps 2.5 um apart where 3.2 um is required (now 4.5 um).
+
+Held level read while the input stepped
+---------------------------------------
+
+In the first clean-clone CI run with the new conversion bench, the first conversion of every slot failed with errors of 53 to 130 LSB, although its code was right. The input steps together with the slot's first start of conversion, and the measurement read the held level at that instant, halfway through the step. The held level is now read where the code is read, 10 ns before the next start, and a test steps the input at the start of conversion.
+
+CI over its CPU budget
+----------------------
+
+The first clean-clone CI run with the extracted stage cost 655 CPU-minutes against 200. The conversion bench took 69 to 91 minutes a corner and the staircase 44 to 63, on a chain that grew by about 30 % in equations with the mux and the extracted stage. Three attempts on the step control were recorded. Setting xtrtol to 7 stopped two staircases with timestep too small, xtrtol of 3 stopped the staircase at ss_cold at its first freeze, and chgtol of 1e-13 stopped runs at a stage freeze at tt. The staircase dwell went from 500 to 400 ns and the conversion slots from 900 to 800 ns, which the figures above include. The budget is not met and stays in signoff/pending.
 

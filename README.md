@@ -17,25 +17,25 @@ dawpa_bias (constant-gm, start-up) --> a 10 uA reference to each stage, the flas
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice with the kit's models, junction areas and estimated wire loads. Each names the bench of `signoff/dawpa.toml` that made it. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+Stage 1 is drawn, checked and extracted, and every row below that simulates stage 1 uses its extracted netlist (Magic, capacitance only). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The figures come from one clean-clone run of `.ci/run` (empty HOME, 98 minutes on 8 cores, 655 CPU-minutes), bench by bench as named. That run ended SIGNOFF FAIL on the conversion rows, because the conversion measurement read each slot's held level while the input was still stepping (see `doc/failures.rst`). The conversion figures below were computed from that run's own tables with the measurement as corrected after it, and the correction has not had a CI run of its own. The same fault stopped the run before the stage-1 configuration, whose figures come from a `signoff run` of it in the work tree on the same circuits. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| code error, sixteen levels | 1 LSB at tt, 2 LSB at every corner | 0 LSB | 1 LSB | 0 LSB | 0 LSB | staircase |
-| conversion time, SOC to valid code | 400 ns maximum | unmet, 104 for 103 | 303.6 ns | 286.0 ns | unmet, 115 for 114 | conversion |
-| EOC after SOC, full-scale step | | 246.2 ns | 302.5 ns | 284.9 ns | 195.3 ns | conversion |
-| comparator hysteresis, stage 1 | 20 to 45 mV | 34.7, 36.0 mV | 40.0, 42.1 mV | 29.8, 31.0 mV | 25.8, 26.2 mV | hysteresis |
-| loop phase margin, worst stage | 55 deg minimum | 77.2 deg | 79.1 deg | 83.6 deg | 75.2 deg | loop |
-| first-stage gain error | 0.4 % maximum | 0.21 % worst of 24 samples, 6 without a figure | | | | gain |
-| loaded op-amp gain at 0.3 and 0.9 V out | 74 dB minimum (design review) | 86.2, 86.6 dB | | | | gain |
-| gate drop over overdrive at 8 uA | under 0.1 (design review) | 0.027 | 0.035 | 0.046 | 0.020 | gate |
+| code error, sixteen levels | 1 LSB at tt, 2 LSB at every corner | 0 LSB | 0 LSB | 0 LSB | 0 LSB | staircase |
+| conversion time, SOC to valid code | 400 ns maximum, 300 ns stretch | 230.2 ns | 282.5 ns | 266.5 ns | 183.3 ns | conversion |
+| EOC after SOC, full-scale step | | 227.7 ns | 279.8 ns | 263.9 ns | 180.7 ns | conversion |
+| residue error at the flash freeze, referred to the input | 0.5 LSB (bench) | 0.12 LSB | 0.19 LSB | 0.12 LSB | 0.12 LSB | conversion |
+| comparator hysteresis, stage 1 | 20 to 45 mV | 34.8, 35.6 mV | 40.7, 42.2 mV | 31.0, 31.9 mV | 25.3, 25.2 mV | hysteresis |
+| loop phase margin, worst stage | 55 deg minimum | 78.7 deg | 79.7 deg | 82.7 deg | 77.0 deg | loop |
+| first-stage gain error | 0.4 % maximum | 0.23 % worst of 30 samples | | | | gain |
+| loaded op-amp gain at 0.3 and 0.9 V out | 74 dB minimum (design review) | 85.0 and 85.4 dB lowest of 30 | | | | gain |
+| supply power, four conversions | 10 mW maximum at tt | 2.51 mW | | | | power |
 | bias start-up after the supply ramp | 5 us maximum | 0 us | 0 us | 0.022 us | 0 us | startup |
-| supply power, four conversions | 10 mW maximum at tt | 2.49 mW | | | | power |
 | bias current into each block | 7 to 14 uA (design) | 11.8 uA | 12.0 uA | 7.3 uA | 11.2 uA | startup |
 
-All rows come from one clean-clone run of `.ci/run` (empty HOME, 56 minutes on 8 cores), except the gate figures and the loaded op-amp gain, which come from `signoff sim` of the gate and gain benches. In the ss_hot staircase, code 7 came out for the ideal 8 at the lowest level, and every other code was exact. The conversion bench stops its run at the first step whose registered code differs from the code of the settled input. At tt that was the step onto the stage-1 lower trip point, and at ff_cold the step onto the stage-2 upper trip point, so the conversion time is unmet and listed in `signoff/pending`. The cause is the slow settling of the stages after a forced decision. Six of the 30 gain samples gave no figure because ngspice found no DC operating point. Every CI run prints these figures.
+Stage 1 alone (`signoff/dawpa_stage1.toml`) has no DRC error and matches its schematic in LVS. Its hysteresis row, with a fixed kit-device equivalent of stage 2 as load, reads 34.8 and 35.6 mV at tt, 33.9 and 34.9 mV at ff_hot_low (ff, 1.08 V, 85 C, fast passives) and 31.6 and 32.4 mV at ss_cold_bcs (ss, 1.08 V, -40 C, fast passives), with 2578 fF of extracted wiring. Its area is 251 um by 256 um. The design-review benches, run with `signoff sim` outside CI on the same circuits, give the following. The step bench settles a forced 300 mV flip of the extracted stage 1 to 1 mV in 84.9 ns at tt, 83.8 ns at ss_hot, 63.7 ns at ss_cold and 76.2 ns at ff_cold, and the schematic stage in 54.6 ns at tt, against design figures of 50 and 65 ns. The gate bench puts every DAC mux path under 0.1 % of Ru at every corner, 0.077 % at worst (VCM at ss_cold). The eoc bench gives no EOC and no VALID after a run flop forced set at power-up, and exactly one EOC for each accepted SOC edge at tt.
 
-The staircase at typical, from `make` (staircase bench at tt, schematic), drawn by `tools/plot_staircase.py` from the run's table:
+The staircase at typical, from the same CI run (staircase bench at tt, extracted stage 1), drawn by `tools/plot_staircase.py` from the run's table:
 
 ![staircase at tt](doc/staircase_tt.png)
 
@@ -43,7 +43,7 @@ The staircase at typical, from `make` (staircase bench at tt, schematic), drawn 
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic for ngspice's d_cosim, draws stage 1, and runs the staircase at typical on the extracted stage, printing the sixteen codes against the ideal ones; it exits 0 when both code rows are met, after about MAKE_MINUTES minutes on one core |
+| `make` | builds the logic for ngspice's d_cosim, draws stage 1, and runs the staircase at typical on the extracted stage, printing the sixteen codes against the ideal ones; it exits 0 when both code rows are met, after about 50 minutes on one core |
 | `make test` | runs the project's own tests (pytest) and then `signoff run` on every configuration in `signoff/`, and fails on SIGNOFF FAIL or ERROR |
 | `make layout` | draws stage 1 into `build/layout/dawpa_stage1.gds` |
 | `make review` | runs the step, gate and eoc benches, which hold no row, at the four corners |
@@ -122,5 +122,6 @@ Two planted faults are caught by `signoff run`. `tests/faults/circuit_gain_shunt
 
 - The real-number model, its DNL and ENOB benches, the logic's bench around the model and its OpenROAD flow are not built. The rows that need them, and the two planted faults that go with them, are in `signoff/pending`.
 - A CI run costs about 400 CPU-minutes against the 200 that a 2-core machine can give within CI's two hours. The staircase and conversion benches take most of it (`signoff/pending`, `ci_cpu_budget`).
-- The step bench settles a forced DAC flip of stage 1 in 52 ns at tt and 73 ns at ss_hot, against design figures of 50 and 65 ns.
+- The step bench settles a forced DAC flip of the extracted stage 1 in 85 ns at tt and 84 ns at ss_hot, against design figures of 50 and 65 ns. A tail of about 1 mV remains after stage 2's DAC switches (`signoff/pending`, `stage_settling`). The residue error at the flash freeze stays under 0.2 LSB.
+- Stage-1 hysteresis reads 42.2 mV at ss_hot on the extracted stage, 2.8 mV inside the 45 mV limit, against 5.2 mV of margin at ff_cold.
 - Under a 3-sigma comparator offset in the EOC block, EOC can come within a few ns of the flash freeze. The margin is 24 ns at tt and 30 ns at ss_hot.

@@ -18,16 +18,12 @@ staircase: logic layout
 	grep -q '^row code_typical, met' build/staircase-tt.log
 	grep -q '^row code_corners, met' build/staircase-tt.log
 
-# the configurations run side by side, each in its own build/signoff folder, and both verdicts are printed
+# the small stage-1 configuration runs first, and every configuration runs even when one before it fails
 test: logic layout
 	python3 -m pytest -q tests
-	@for config in $(CONFIGS); do \
-		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
-	done; \
-	wait; \
-	status=0; \
-	for config in $(CONFIGS); do \
-		cat build/signoff-$$(basename $$config .toml).log; \
+	@status=0; \
+	for config in $(filter %_stage1.toml,$(CONFIGS)) $(filter-out %_stage1.toml,$(CONFIGS)); do \
+		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
 	done; \
 	exit $$status

@@ -33,7 +33,7 @@ Stage 1 is drawn, checked and extracted, and every row below that simulates stag
 | bias start-up after the supply ramp | 5 us maximum | 0 us | 0 us | 0.022 us | 0 us | startup |
 | bias current into each block | 7 to 14 uA (design) | 11.8 uA | 12.0 uA | 7.3 uA | 11.2 uA | startup |
 
-Stage 1 alone (`signoff/dawpa_stage1.toml`) has no DRC error and matches its schematic in LVS. Its hysteresis row, with a fixed kit-device equivalent of stage 2 as load, reads 34.8 and 35.6 mV at tt, 33.9 and 34.9 mV at ff_hot_low (ff, 1.08 V, 85 C, fast passives) and 31.6 and 32.4 mV at ss_cold_bcs (ss, 1.08 V, -40 C, fast passives), with 2578 fF of extracted wiring. Its area is 251 um by 256 um. The design-review benches, run with `signoff sim` outside CI on the same circuits, give the following. The step bench settles a forced 300 mV flip of the extracted stage 1 to 1 mV in 84.9 ns at tt, 83.8 ns at ss_hot, 63.7 ns at ss_cold and 76.2 ns at ff_cold, and the schematic stage in 54.6 ns at tt, against design figures of 50 and 65 ns. The gate bench puts every DAC mux path under 0.1 % of Ru at every corner, 0.077 % at worst (VCM at ss_cold). The eoc bench gives no EOC and no VALID after a run flop forced set at power-up, and exactly one EOC for each accepted SOC edge at tt.
+Stage 1 alone (`signoff/dawpa_stage1.toml`) has no DRC error and matches its schematic in LVS. Its hysteresis row, with a fixed kit-device equivalent of stage 2 as load, reads 34.8 and 35.6 mV at tt, 33.9 and 34.9 mV at ff_hot_low (ff, 1.08 V, 85 C, fast passives) and 31.6 and 32.4 mV at ss_cold_bcs (ss, 1.08 V, -40 C, fast passives), with 2578 fF of extracted wiring. Its area is 251 um by 256 um. The design-review benches, run with `signoff sim` outside CI on the same circuits, give the following. The step bench settles a forced 300 mV flip of the extracted stage 1 to 1 mV in 84.9 ns at tt, 83.8 ns at ss_hot, 63.7 ns at ss_cold and 76.2 ns at ff_cold, and the schematic stage in 54.6 ns at tt, against design figures of 50 and 65 ns. The gate bench puts every DAC mux path under 0.1 % of Ru at every corner, 0.077 % at worst (VCM at ss_cold). The eoc bench gives no EOC and no VALID after a run flop forced set at power-up, and exactly one EOC for each accepted SOC edge at tt. `make crossings` ran the startup, gate, hysteresis, step, loop and eoc benches at three crossings of the specification's ranges (`doc/crossings.rst`). Every row and design figure held there except the step bench's settling, and the lowest phase margin was 67.2 deg, at ff transistors with 1.08 V, 85 C and fast passives.
 
 The staircase at typical, from the same CI run (staircase bench at tt, extracted stage 1), drawn by `tools/plot_staircase.py` from the run's table:
 

@@ -228,7 +228,7 @@ def phase_margin(table):
 def node_capacitance(table, at):
     """Summing-node capacitance besides the four units, from beta and a unit's admittance."""
     frequency = column(table, "frequency")
-    beta = complex(value_at(frequency, column(table, "beta_re"), at), value_at(frequency, column(table, "beta_im"), at))
+    beta = feedback_factor(table, at)
     unit = complex(value_at(frequency, column(table, "yunit_re"), at), value_at(frequency, column(table, "yunit_im"), at))
     return (unit * (1 / beta - 4)).imag / (2 * math.pi * at)
 
@@ -426,17 +426,17 @@ def report(bench):
         for stage in (1, 2, 6):
             table = merge_tables(read_table(table_path(f"loop{stage}v")), read_table(table_path(f"loop{stage}i")))
             crossover, margin = phase_margin(table)
-            low = column(table, "frequency")[0]
+            beta_dc = abs(feedback_factor(table, column(table, "frequency")[0]))
             cp = node_capacitance(table, LOOP_CP_AT)
             cu = unit_capacitance(table, LOOP_CP_AT)
             print(f"loop {stage} crossover {crossover / 1e6:.1f} MHz")
             print(f"phase_margin_deg = {margin:.2f}")
-            print(f"beta_dc = {abs(feedback_factor(table, low)):.4f}")
+            print(f"beta_dc = {beta_dc:.4f}")
             print(f"beta_crossover = {abs(feedback_factor(table, crossover)):.4f}")
             print(f"sum_node_cap_ff = {cp * 1e15:.1f}")
             print(f"unit_cap_ff = {cu * 1e15:.1f}")
             print(f"cp_over_cu = {cp / cu:.3f}")
-            print(f"noise_gain = {1 / abs(feedback_factor(table, low)):.3f}")
+            print(f"noise_gain = {1 / beta_dc:.3f}")
     elif bench == "step":
         table = read_table(table_path("step"))
         flip = first_crossing(column(table, "time"), column(table, "v(fz1)"), supply_half(table), "fall",

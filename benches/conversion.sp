@@ -12,9 +12,12 @@ rvcm vcm_s vcm 5
 vrefh vrefh_s 0 0.9
 rrefh vrefh_s vrefh 5
 
-* ramp at 0.15 mV/ns with the latches open, then eight slots of 800 ns, each a step with a start of conversion,
-* a second conversion 350 ns later on the settled input, and 100 ns at the low end before the next slot
-vramp ramp 0 pwl(0 0.505 250n 0.505 1650n 0.715)
+* ramp with the latches open, 0.15 mV/ns across a window around each trip point and 1 mV/ns between them,
+* then eight slots of 800 ns, each a step with a start of conversion, a second conversion 350 ns later on
+* the settled input, and 100 ns at the low end before the next slot
+* a moving input costs about 17 time points a ns, so the windows are only as wide as the corners need
+vramp ramp 0 pwl(0 0.505 250n 0.505 277n 0.532 423.7n 0.554 432.7n 0.563 572.7n 0.584 622.7n 0.634 782.7n 0.658
++ 807.7n 0.683 947.7n 0.704)
 vwramp wramp 0 pwl(0 1 1650n 1 1651n 0)
 vwlow wlow 0 pwl(0 0 1650n 0 1651n 1 1800n 1 1801n 0 2500n 0 2501n 1 3400n 1 3401n 0
 + 4100n 0 4101n 1 4200n 1 4201n 0 4900n 0 4901n 1 5000n 1 5001n 0 5700n 0 5701n 1 5800n 1 5801n 0

@@ -38,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save vin_s vin r1 xstage1.xstage.sum vcm
-tran 1n 3200n uic
+tran 5n 3200n uic
 let amp_error = v(xstage1.xstage.sum) - v(vcm)
 wrdata gain.txt v(vin_s) v(vin) v(r1) amp_error
 rusage totalcputime

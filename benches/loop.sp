@@ -20,9 +20,9 @@ xd4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=2u
 xd5 ib5 ib5 0 0 sg13_lv_nmos w=2u l=2u
 xdx1 ibx1 ibx1 0 0 sg13_lv_nmos w=2u l=2u
 xdx2 ibx2 ibx2 0 0 sg13_lv_nmos w=2u l=2u
-xdj3 jb3 jb3 0 0 sg13_lv_nmos w=2u l=2u
 xdj4 jb4 jb4 0 0 sg13_lv_nmos w=2u l=2u
 xdj5 jb5 jb5 0 0 sg13_lv_nmos w=2u l=2u
+xdj6 jb6 jb6 0 0 sg13_lv_nmos w=2u l=2u
 xdx3 jbx1 jbx1 0 0 sg13_lv_nmos w=2u l=2u
 xdx4 jbx2 jbx2 0 0 sg13_lv_nmos w=2u l=2u
 
@@ -66,15 +66,46 @@ cw9 l1 0 20f
 cw10 l2 0 20f
 cw11 l6 0 20f
 
+* start the operating point in the state for vin = 0.62 V, l high and h low in every stage, because gmin and
+* source stepping stop in the comparators' positive feedback, the latches and the op-amps' cascode bias loops
+.nodeset v(xstage1.xstage.xamp.fold_l)={vdd-0.18} v(xstage1.xstage.xamp.fold_r)={vdd-0.18} v(xstage1.xstage.xamp.pc_top)={vdd-0.5} v(xstage1.xstage.xamp.nc_gate)=0.46
++ v(xstage1.xstage.xch.left)={vdd-0.27} v(xstage1.xstage.xch.right)={vdd-0.54} v(xstage1.xstage.xcl.left)={vdd-0.54} v(xstage1.xstage.xcl.right)={vdd-0.27}
++ v(xstage1.xstage.hraw)=0 v(xstage1.xstage.xlh.x)=0 v(xstage1.xstage.xlh.y)={vdd} v(xstage1.xstage.xlh.xf)=0 v(h1)=0 v(xstage1.xstage.hb)={vdd}
++ v(xstage1.xstage.lraw)={vdd} v(xstage1.xstage.xll.x)={vdd} v(xstage1.xstage.xll.y)=0 v(xstage1.xstage.xll.xf)={vdd} v(l1)={vdd} v(xstage1.xstage.lb)=0
+.nodeset v(xnext1.xamp.fold_l)={vdd-0.18} v(xnext1.xamp.fold_r)={vdd-0.18} v(xnext1.xamp.pc_top)={vdd-0.5} v(xnext1.xamp.nc_gate)=0.46
++ v(xnext1.xch.left)={vdd-0.27} v(xnext1.xch.right)={vdd-0.54} v(xnext1.xcl.left)={vdd-0.54} v(xnext1.xcl.right)={vdd-0.27}
++ v(xnext1.hraw)=0 v(xnext1.xlh.x)=0 v(xnext1.xlh.y)={vdd} v(xnext1.xlh.xf)=0 v(g1)=0 v(xnext1.hb)={vdd}
++ v(xnext1.lraw)={vdd} v(xnext1.xll.x)={vdd} v(xnext1.xll.y)=0 v(xnext1.xll.xf)={vdd} v(m1)={vdd} v(xnext1.lb)=0
+.nodeset v(xstage2.xamp.fold_l)={vdd-0.18} v(xstage2.xamp.fold_r)={vdd-0.18} v(xstage2.xamp.pc_top)={vdd-0.5} v(xstage2.xamp.nc_gate)=0.46
++ v(xstage2.xch.left)={vdd-0.27} v(xstage2.xch.right)={vdd-0.54} v(xstage2.xcl.left)={vdd-0.54} v(xstage2.xcl.right)={vdd-0.27}
++ v(xstage2.hraw)=0 v(xstage2.xlh.x)=0 v(xstage2.xlh.y)={vdd} v(xstage2.xlh.xf)=0 v(h2)=0 v(xstage2.hb)={vdd}
++ v(xstage2.lraw)={vdd} v(xstage2.xll.x)={vdd} v(xstage2.xll.y)=0 v(xstage2.xll.xf)={vdd} v(l2)={vdd} v(xstage2.lb)=0
+.nodeset v(xnext2.xamp.fold_l)={vdd-0.18} v(xnext2.xamp.fold_r)={vdd-0.18} v(xnext2.xamp.pc_top)={vdd-0.5} v(xnext2.xamp.nc_gate)=0.46
++ v(xnext2.xch.left)={vdd-0.27} v(xnext2.xch.right)={vdd-0.54} v(xnext2.xcl.left)={vdd-0.54} v(xnext2.xcl.right)={vdd-0.27}
++ v(xnext2.hraw)=0 v(xnext2.xlh.x)=0 v(xnext2.xlh.y)={vdd} v(xnext2.xlh.xf)=0 v(g2)=0 v(xnext2.hb)={vdd}
++ v(xnext2.lraw)={vdd} v(xnext2.xll.x)={vdd} v(xnext2.xll.y)=0 v(xnext2.xll.xf)={vdd} v(m2)={vdd} v(xnext2.lb)=0
+.nodeset v(xstage6.xamp.fold_l)={vdd-0.18} v(xstage6.xamp.fold_r)={vdd-0.18} v(xstage6.xamp.pc_top)={vdd-0.5} v(xstage6.xamp.nc_gate)=0.46
++ v(xstage6.xch.left)={vdd-0.27} v(xstage6.xch.right)={vdd-0.54} v(xstage6.xcl.left)={vdd-0.54} v(xstage6.xcl.right)={vdd-0.27}
++ v(xstage6.hraw)=0 v(xstage6.xlh.x)=0 v(xstage6.xlh.y)={vdd} v(xstage6.xlh.xf)=0 v(h6)=0 v(xstage6.hb)={vdd}
++ v(xstage6.lraw)={vdd} v(xstage6.xll.x)={vdd} v(xstage6.xll.y)=0 v(xstage6.xll.xf)={vdd} v(l6)={vdd} v(xstage6.lb)=0
+* the flash at 0.56 V sets q1 only
+.nodeset v(xnext6.xc1.left)={vdd-0.54} v(xnext6.xc1.right)={vdd-0.27} v(xnext6.r1)={vdd}
++ v(xnext6.xl1.x)={vdd} v(xnext6.xl1.y)=0 v(xnext6.xl1.xf)={vdd} v(q1)={vdd}
++ v(xnext6.xc2.left)={vdd-0.27} v(xnext6.xc2.right)={vdd-0.54} v(xnext6.r2)=0
++ v(xnext6.xl2.x)=0 v(xnext6.xl2.y)={vdd} v(xnext6.xl2.xf)=0 v(q2)=0
++ v(xnext6.xc3.left)={vdd-0.27} v(xnext6.xc3.right)={vdd-0.54} v(xnext6.r3)=0
++ v(xnext6.xl3.x)=0 v(xnext6.xl3.y)={vdd} v(xnext6.xl3.xf)=0 v(q3)=0
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* take the operating point from a settled transient with a 1 us supply ramp, because gmin and source
-* stepping fail on the comparators at some corners
-optran 0 0 0 1n 3u 1u
+* gmin stepping fails at every corner, so skip it, and where op and source stepping fail, fall back to a
+* settled transient with a 1 us supply ramp
+optran 1 0 1 1n 3u 1u
+save v(a1) v(a2) v(a6) v(b1) v(b2) v(b6) v(vcm) v(xstage1.xstage.sum) v(xstage2.sum) v(xstage6.sum) i(vsum1) i(vsum2) i(vprobe1) i(vprobe2) i(vprobe6)
 op
 let output1 = v(a1)
 let output2 = v(a2)

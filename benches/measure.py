@@ -123,6 +123,21 @@ CONVERSION = {"first": 1800.5e-9, "slot": 800e-9, "slots": 8, "second": 350e-9}
 DAC = {1: 0.3, 0: 0.6, -1: 0.9}
 
 
+RAMP_SLOW = ((0.532, 0.554), (0.563, 0.584), (0.634, 0.658), (0.683, 0.704))
+
+
+def trip_points(table, at, slow):
+    """Trip points held during the ramp; each must lie where the ramp is slow, so the hold is close to the trip."""
+    time = column(table, "time")
+    found = []
+    for name in ("l1", "h1", "h2", "l2"):
+        level = value_at(time, column(table, f"v(hold_{name})"), at)
+        if not any(low + 1e-3 <= level <= high for low, high in slow):
+            raise MeasureError(f"trip point {name} at {level:.5f} V lies outside the slow parts of the ramp")
+        found.append((name, level))
+    return found
+
+
 def ideal_code(vin):
     return min(255, max(0, math.floor((vin - 0.3) / LSB + 1e-9)))
 
@@ -399,8 +414,8 @@ def report(bench):
         print(f"code_error_lsb = {worst}")
     elif bench == "conversion":
         table = read_table(table_path("conversion"))
-        for name in ("hold_l1", "hold_h1", "hold_h2", "hold_l2"):
-            print(f"trip point {name[5:]} {value_at(column(table, 'time'), column(table, f'v({name})'), 1.64e-6):.5f} V")
+        for name, level in trip_points(table, 1.64e-6, RAMP_SLOW):
+            print(f"trip point {name} {level:.5f} V")
         nets = [f"v(xadc.fz{k})" for k in range(1, 7)] + ["v(xadc.fzq)", "v(eoc)"]
         for net, delay in event_times(table, CONVERSION["first"], nets):
             print(f"full-scale step {net} at {delay * 1e9:.1f} ns")
@@ -457,7 +472,6 @@ def report(bench):
         low = amplifier_gain(table, GAIN_HOLDS, 0.885, 0.895)
         print(f"opamp_gain_db_out_0v9 = {20 * math.log10(high):.2f}")
         print(f"opamp_gain_db_out_0v3 = {20 * math.log10(low):.2f}")
-        print(f"four_over_a_pct = {400 / min(high, low):.4f}")
         print(f"gain_error_pct = {worst:.4f}")
     elif bench == "startup":
         table = read_table(table_path("startup"))

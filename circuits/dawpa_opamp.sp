@@ -8,9 +8,10 @@ xm_vbp_ref vbp vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 $ copy of the reference, 
 xm_low_source vbn_low vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ 5 uA
 xm_low_diode vbn_low vbn_low vss vss sg13_lv_nmos w=8u l=2u ng=2 $ wide, low saturation for tail and sink
 
-* output load bias
-xm_out_diode vbp_out vbp_out vdd vdd sg13_lv_pmos w=40u l=1u ng=8 $ 0.25 uA/um, load saturates in 180 mV
-xm_out_ref vbp_out vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 $ copy of the reference, 10 uA
+* output load bias at 40 uA, so vbp_out recovers from the output's kick in about 4 ns
+* where 10 uA took 15 ns and left a slow doublet in the op-amp gain
+xm_out_diode vbp_out vbp_out vdd vdd sg13_lv_pmos w=160u l=1u ng=32 $ 0.25 uA/um, load saturates in 180 mV
+xm_out_ref vbp_out vbn vss vss sg13_lv_nmos w=8u l=2u ng=4 $ four copies of the reference, 40 uA
 
 * pmos cascode bias
 xm_pc_source pc_source pc_top vdd vdd sg13_lv_pmos w=10u l=1u ng=2 $ replica of the fold source

@@ -80,7 +80,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - FL1
      - The summing-node capacitance beside the lead capacitors makes the feedback factor fall from one quarter at DC to about 0.17 above the units' corner near 4 MHz, so a 300 mV step leaves a tail of a few percent with about 40 ns and needs 100 to 114 ns to settle to 1 mV.
      - high
-     - A plain rppd shunt from the summing node to VCM of Ru Cu/Cp, with no lead capacitor, makes the feedback factor flat from DC to beyond crossover. Cp is taken from the feedback factor's plateau. The freeze schedule was derived again from the new settling.
+     - A plain rppd shunt from the summing node to VCM of Ru Cu/Cp, with no lead capacitor, makes the feedback factor flat from DC to beyond crossover. Cp is taken from the feedback factor's plateau. The freeze schedule was derived again from the new settling. On the extracted stage the op-amp's output-load bias runs at 40 uA and the summing node's neighbouring tracks stay free, which brought the step bench to 51.0 to 72.9 ns against design figures of 50 and 65 ns (signoff/pending, stage_settling).
      - step bench at every corner (settling to 1 mV after a DAC flip), loop bench (feedback factor at DC and at crossover), conversion bench
    * - FL2
      - At a trip point two conversions of the same held level can legitimately differ by 1 LSB, and the conversion bench demanded equal codes, so the row read unmet whether or not the chain had settled.
@@ -90,12 +90,12 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - FL3
      - Six of the 30 gain samples found no DC operating point, and the loop and hysteresis benches reached theirs only through the transient fallback.
      - high
-     - The gain bench reaches every level by a transient from a supply ramp. The loop bench is given a true DC operating point and prints the op-amp output and summing-node voltages beside each margin.
+     - The gain bench reaches every level by a transient from a supply ramp. The loop bench starts from nodesets of its known state and reaches a true DC operating point at tt, ss_hot and ss_cold, and prints the op-amp output and summing-node voltages beside each margin. At ff_cold it still falls back to a settled transient (signoff/pending, loop_operating_point).
      - gain row with a figure from each of its 30 samples, loop bench at every corner
    * - FL4
      - A clean-clone CI run cost about 400 CPU-minutes, which a 2-core machine cannot finish within CI's two hours.
      - high
-     - The staircase holds each level 400 ns instead of 500 ns, the conversion bench has slots of 800 ns instead of 900 ns, and the gain bench runs one transient a sample instead of five operating points. The whole run still costs 655 CPU-minutes, over the 200 asked for, and stays in signoff/pending (ci_cpu_budget).
+     - The staircase holds each level 400 ns instead of 500 ns, the conversion bench has slots of 800 ns instead of 900 ns, and the gain bench runs one transient a sample instead of five operating points, with 5 ns steps in its settled holds. The conversion bench's ramp is slow only across the four trip-point windows. A profile put 89 % of a chain run in the transistor models and showed that the trtol of 1 forced by the logic's bridges quadruples the time points, and every option that raised it stopped the chain with timestep too small. The whole run stays over the 200 CPU-minutes asked for (signoff/pending, ci_cpu_budget).
      - .ci/run prints the CPU minutes of the whole run and the time of each simulation
    * - FL5
      - At d = -1 the NMOS of the VREFH mux gate is nearly off, and the PMOS alone is 0.32 % of Ru at tt and 0.49 % at ss_cold against 0.1 %.

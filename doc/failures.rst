@@ -128,8 +128,28 @@ Held level read while the input stepped
 
 In the first clean-clone CI run with the new conversion bench, the first conversion of every slot failed with errors of 53 to 130 LSB, although its code was right. The input steps together with the slot's first start of conversion, and the measurement read the held level at that instant, halfway through the step. The held level is now read where the code is read, 10 ns before the next start, and a test steps the input at the start of conversion.
 
+Loop bench load stage on half its bias
+--------------------------------------
+
+The loop bench's spare diode sat on the bias line that feeds stage 2's load stage instead of the unused sixth line, so that load ran on about half its bias (0.43 V on its line against 0.485 V on the others). The diode now sits on the sixth line.
+
+No DC operating point for the loop bench at ff_cold
+---------------------------------------------------
+
+Gmin stepping fails at every corner and source stepping at ff_cold, in the comparators' cross-coupled loads and the op-amps' self-biased cascode loops. Nodesets of the known state at VIN = 0.62 V for every comparator, latch and op-amp fold node give a true DC solution at tt and ss_hot after source stepping and at ss_cold directly. At ff_cold the rounded nodesets do not hold, and the bench falls back to a settled transient with a supply ramp. Exact nodesets of one corner converge at that corner only.
+
+Stage settling slower on the extracted stage
+--------------------------------------------
+
+The step bench settled the extracted stage 1 in 84.9 ns at tt against 54.6 ns on its schematic. An AC run of stage 1 alone predicted the step's tail to 0.4 mV, so the tail is linear. Two doublets of the same sign added up. Each swing of the op-amp output kicked the gate line of the output PMOS load through its gate-drain capacitance and 18.9 fF of wiring, and that line recovered in about 15 ns through a 10 uA diode, so the op-amp's gain-bandwidth fell by 10 % between 2 and 16 MHz. On the schematic, a shunt sized for a larger Cp let the feedback factor rise by 4.4 % at 10 MHz and hid it. The DAC net also ran on the track beside the summing node and gave the DAC unit 5.8 fF more than the feedback unit. The load bias now runs at 40 uA from a four times wider diode, and the layout keeps the tracks beside the summing node free. A 300 mV step of isolated stage 1 is then 0.45 mV off at 50 ns instead of 3.17 mV. The step bench reads 51.0 ns at tt, 72.9 ns at ss_hot, 68.6 ns at ss_cold and 52.1 ns at ff_cold. What remains is stage 3's DAC switching, whose kick reaches the stage-1 output through stage 2's summing node and units (5.2 mV at 44 ns at tt), and at ss_cold a feedback factor that rises by 5.6 % up to 16 MHz, because the MIM lead capacitors and the gate and wiring capacitance of the summing node move differently with the corner. The design figures of 50 and 65 ns are not met and stay in signoff/pending.
+
 CI over its CPU budget
 ----------------------
 
-The first clean-clone CI run with the extracted stage cost 655 CPU-minutes against 200. The conversion bench took 69 to 91 minutes a corner and the staircase 44 to 63, on a chain that grew by about 30 % in equations with the mux and the extracted stage. Three attempts on the step control were recorded. Setting xtrtol to 7 stopped two staircases with timestep too small, xtrtol of 3 stopped the staircase at ss_cold at its first freeze, and chgtol of 1e-13 stopped runs at a stage freeze at tt. The staircase dwell went from 500 to 400 ns and the conversion slots from 900 to 800 ns, which the figures above include. The budget is not met and stays in signoff/pending.
+The first clean-clone CI run with the extracted stage cost 655 CPU-minutes against 200. The conversion bench took 69 to 91 minutes a corner and the staircase 44 to 63, on a chain that grew by about 30 % in equations with the mux and the extracted stage. The staircase dwell went from 500 to 400 ns and the conversion slots from 900 to 800 ns.
 
+A profile of the first 1.3 us of the staircase at tt (one start-up and two conversions, 7.9 CPU-minutes) shows where the time goes. Loading the matrix takes 89 % of it, about 18 ms an iteration for some 1400 MOS transistors in the kit's PSP model, and solving it 1.3 %. The extracted stage 1 alone holds 454 transistors, because the extraction keeps every finger as its own device, against 113 in its schematic. Each conversion costs about 1500 time points, most of them within 50 ns of the input step and the start of conversion and around EOC, while a settled level costs 25 points in 50 ns. The bridges to the logic force trtol to 1. The same deck without the logic, at the default trtol of 7, took 1013 accepted points instead of 4690 and 2.7 CPU-minutes.
+
+Six attempts on the step control failed. Setting xtrtol to 7 stopped two staircases with timestep too small, xtrtol of 3 stopped the staircase at ss_cold at its first freeze, and chgtol of 1e-13 stopped runs at a stage freeze at tt. In the profile, xtrtol of 7 gave no VALID at the first conversion and stopped at the second EOC with timestep too small, with itl4 raised to 40 and to 100 alike, and with the logic's input thresholds spread to 0.45 and 0.55 VDD. The same deck without the logic at trtol 7 stopped at the first EOC with trouble at VREFL. The step control stays at trtol 1.
+
+What was cut instead: the conversion bench's ramp runs at 0.15 mV/ns only across the two windows that hold the four trip points at every corner and at 1 mV/ns between them, and the measurement fails when a trip point lies outside those windows. The gain bench takes 5 ns steps in its settled holds, which gave the same gain figures to four digits at 66 % of the CPU time. A shorter hysteresis step (2 ns) read 0.13 mV less at ss_hot, 2.7 mV from the limit, so the hysteresis bench keeps 0.5 ns. The budget is not met and stays in signoff/pending with the figure of the last CI run.

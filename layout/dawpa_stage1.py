@@ -360,7 +360,7 @@ class Band:
         self.index = {}
         self.height = TRACK_PITCH
 
-    def pack(self, vertical):
+    def pack(self, vertical, quiet=()):
         spans = {}
         for x, _, net in self.stubs:
             lo, hi = spans.get(net, (x, x))
@@ -369,16 +369,26 @@ class Band:
             if net in spans:
                 spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
         self.spans = {n: (lo - 0.2, max(hi + 0.2, lo + 0.6)) for n, (lo, hi) in spans.items()}
-        ends = []
+        tracks = []
         self.index = {}
+
+        def fits(i, net, lo, hi):
+            if i < len(tracks) and any(end + 1.0 > lo for _, end, _ in tracks[i]):
+                return False
+            # keep the tracks beside a quiet net empty along it, so no signal couples into it
+            for j in (i - 1, i + 1):
+                for start, end, other in tracks[j] if 0 <= j < len(tracks) else ():
+                    if (net in quiet or other in quiet) and start < hi and lo < end:
+                        return False
+            return True
+
         for net, (lo, hi) in sorted(self.spans.items(), key=lambda item: item[1][0]):
-            free = next((i for i, end in enumerate(ends) if end + 1.0 <= lo), None)
-            if free is None:
-                ends.append(hi)
-                free = len(ends) - 1
-            ends[free] = hi
+            free = next(i for i in range(len(tracks) + 2) if fits(i, net, lo, hi))
+            while len(tracks) <= free:
+                tracks.append([])
+            tracks[free].append((lo, hi, net))
             self.index[net] = free
-        self.height = (len(ends) + 1) * TRACK_PITCH
+        self.height = (len(tracks) + 1) * TRACK_PITCH
 
     def place(self, y):
         for net, i in self.index.items():
@@ -553,14 +563,14 @@ def main():
     drawing.dry = True
     stack(0.0)
     column = verticals(bands)
+    sum_net = f"{stage}.sum"
     for band in bands:
-        band.pack(column)
+        band.pack(column, {sum_net})
     drawing.dry = False
     stack(0.0)
     route(drawing, bands, column)
     for p in ports:
         label(drawing, bands, p, p)
-    sum_net = f"{stage}.sum"
     label(drawing, bands, sum_net, sum_net.replace(".", "/"))
 
     os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)

@@ -132,6 +132,31 @@ def conversion_table(tmp_path, conversions, vdd=1.2):
     return measure.read_table(write_table(tmp_path / "c.txt", names, rows))
 
 
+def trip_table(tmp_path, levels):
+    names = ["time"] + [f"v(hold_{name})" for name in ("l1", "h1", "h2", "l2")]
+    return measure.read_table(write_table(tmp_path / "h.txt", names, [[0] + levels, [2e-6] + levels]))
+
+
+def test_trip_points_in_the_slow_ramp(tmp_path):
+    table = trip_table(tmp_path, [0.5433, 0.6928, 0.5719, 0.6487])
+    found = measure.trip_points(table, 1.64e-6, measure.RAMP_SLOW)
+    assert found == [("l1", pytest.approx(0.5433)), ("h1", pytest.approx(0.6928)),
+                     ("h2", pytest.approx(0.5719)), ("l2", pytest.approx(0.6487))]
+
+
+@pytest.mark.parametrize("levels", [[0.5433, 0.6928, 0.5719, 0.6100], [0.5285, 0.6928, 0.5719, 0.6487],
+                                    [0.5433, 0.7100, 0.5719, 0.6487]])
+def test_trip_point_on_the_fast_ramp_fails(tmp_path, levels):
+    with pytest.raises(measure.MeasureError):
+        measure.trip_points(trip_table(tmp_path, levels), 1.64e-6, measure.RAMP_SLOW)
+
+
+def test_trip_point_missing_fails(tmp_path):
+    table = measure.read_table(write_table(tmp_path / "h.txt", ["time", "v(hold_l1)"], [[0, 0.54], [2e-6, 0.54]]))
+    with pytest.raises(measure.MeasureError):
+        measure.trip_points(table, 1.64e-6, measure.RAMP_SLOW)
+
+
 def test_conversion_reads_the_held_level_after_a_step(tmp_path):
     vin = 0.3 + 200.5 * LSB
     table = conversion_table(tmp_path, [(vin, 250e-9, 200, 0), (vin, 250e-9, 200, 0)])

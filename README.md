@@ -96,9 +96,9 @@ Stage 1 is drawn and extracted. Its input, feedback and DAC units and the shunt 
 | bench | stimulus and load | figures |
 |---|---|---|
 | `staircase` | sixteen levels at 0.3 V + (15k + 8.5) LSB, 400 ns each, SOC 10 ns after each step, whole chain with the logic in Icarus | `code_error_lsb` and the sixteen codes |
-| `conversion` | slow ramp that holds the stage-1 and stage-2 trip points, then eight slots of 800 ns: full-scale steps both ways and steps from the low end onto each trip point (stage-1 ones also 0.5 LSB past), SOC with each step and again 350 ns later | `time_ns`, the code error against the ideal code of each held level, the residue error at the flash freeze referred to the input, the difference of the two conversions of a slot, freeze and EOC times |
+| `conversion` | ramp at 0.15 mV/ns across a window round each stage-1 and stage-2 trip point, which holds the four trip points, then eight slots of 800 ns: full-scale steps both ways and steps from the low end onto each trip point (stage-1 ones also 0.5 LSB past), SOC with each step and again 350 ns later | `time_ns`, the code error against the ideal code of each held level, the residue error at the flash freeze referred to the input, the difference of the two conversions of a slot, freeze and EOC times |
 | `hysteresis` | stage 1 driven by a 0.1 mV/ns triangle, stage 2 as load | `hysteresis_mv` of both comparators, centre error |
-| `loop` | stages 1, 2 (for 2 to 5) and 6 at VIN = 0.62 V, each with its next stage as load, Tian probe at the op-amp output, operating point from a settled transient | `phase_margin_deg`, op-amp output and summing-node voltages, feedback factor at DC and at crossover, `sum_node_cap_ff`, noise gain |
+| `loop` | stages 1, 2 (for 2 to 5) and 6 at VIN = 0.62 V, each with its next stage as load, Tian probe at the op-amp output, operating point from nodesets of the known state, with source stepping where Newton alone fails and a settled transient where both fail (ff_cold) | `phase_margin_deg`, op-amp output and summing-node voltages, feedback factor at DC and at crossover, `sum_node_cap_ff`, noise gain |
 | `gain` | stage 1 with stage 2 as load, eight levels at its VIN pin held by a transient from a supply ramp, 30 mismatch samples | `gain_error_pct`, loaded op-amp gain at 0.3 and 0.9 V out |
 | `power` | four conversions over the range | `supply_mw` |
 | `startup` | VDD ramps of 1 us and 100 us from 0 V into the bias generator and its eight block diodes | `settle_us`, `bias_ua` |

@@ -28,8 +28,10 @@ vin vin_s 0 pwl(
 rin vin_s vin 10
 
 * start of conversion 10 ns after each step, reset pulse at the start
+* pulse the reset at 250 ns, since an edge at 150 ns stopped the chain at ss_hot with timestep too small,
+* and keep its falling edge, which the logic's asynchronous reset needs in simulation
 vsoc soc 0 pulse(0 {vdd} 410n 1n 1n 50n 400n)
-vrst rst_n 0 pwl(0 0 100n {vdd} 150n {vdd} 151n 0 200n 0 201n {vdd})
+vrst rst_n 0 pwl(0 0 100n {vdd} 250n {vdd} 251n 0 300n 0 301n {vdd})
 
 xadc vin vrefl vcm vrefh soc rst_n busy eoc h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3 vdd 0 dawpa_adc
 

@@ -122,7 +122,7 @@ Each stage is frozen by its own tap of the ramp, in order, and the flash bits ar
      - loop bench
    * - 300 mV DAC flip of stage 1 settled to 1 mV
      - 50 ns at tt, 65 ns at the slowest corner
-     - 85 ns at tt, 84 ns at ss_hot, 64 ns at ss_cold, 76 ns at ff_cold extracted, 55 ns at tt on the schematic
+     - 51 ns at tt, 73 ns at ss_hot, 69 ns at ss_cold, 52 ns at ff_cold extracted
      - step bench
    * - Freeze spacing, stage to stage
      - about 30 ns
@@ -137,4 +137,4 @@ Each stage is frozen by its own tap of the ramp, in order, and the flash bits ar
      - 78 to 89 degrees
      - loop bench at four corners
 
-The tail of the first cut came from the doublet between the lead capacitors and the summing-node capacitance. The shunt of Ru Cu/Cp leaves the loop's own time constant, about 9 ns at tt, and the schematic stage settles in 55 ns. The extracted stage misses the design figure by 35 ns at tt. Its output is within 15 mV 20 ns after the flip, and then stage 2 puts a disturbance back on it when its comparators flip and its DAC switches, which leaves a tail of about 1 mV decaying with some 30 ns. The cause of that tail in the extracted stage is not found yet. The conversion bench measures what matters for the code, the residue error at the flash freeze, and it stays under 0.2 LSB referred to the input at tt, ss_hot and ss_cold. The freeze spacing was cut from 30 to 28 ns, which keeps about 2.5 time constants and a comparator delay between freezes at every corner.
+The tail of the first cut came from the doublet between the lead capacitors and the summing-node capacitance. The shunt of Ru Cu/Cp leaves the loop's own time constant, about 9 ns at tt. The extracted stage then showed two more doublets of the same sign, the op-amp's output-load bias line recovering slowly from each output swing and 5.8 fF of extra coupling from the DAC net to the summing node. With the load bias at 40 uA and free tracks beside the summing node, the step bench settles in 51 ns at tt and 73 ns at ss_hot. What remains is the kick of stage 3's DAC as stage 2's output passes its trip point, which reaches the stage-1 output through stage 2's summing node, and at ss_cold a feedback factor that rises by 5.6 % up to 16 MHz because the MIM lead capacitors and the summing node's gate and wiring capacitance move differently with the corner. The conversion bench measures what matters for the code, the residue error at the flash freeze, referred to the input. The freeze spacing was cut from 30 to 28 ns, which keeps about 2.5 time constants and a comparator delay between freezes at every corner.

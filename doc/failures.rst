@@ -143,6 +143,11 @@ Stage settling slower on the extracted stage
 
 The step bench settled the extracted stage 1 in 84.9 ns at tt against 54.6 ns on its schematic. An AC run of stage 1 alone predicted the step's tail to 0.4 mV, so the tail is linear. Two doublets of the same sign added up. Each swing of the op-amp output kicked the gate line of the output PMOS load through its gate-drain capacitance and 18.9 fF of wiring, and that line recovered in about 15 ns through a 10 uA diode, so the op-amp's gain-bandwidth fell by 10 % between 2 and 16 MHz. On the schematic, a shunt sized for a larger Cp let the feedback factor rise by 4.4 % at 10 MHz and hid it. The DAC net also ran on the track beside the summing node and gave the DAC unit 5.8 fF more than the feedback unit. The load bias now runs at 40 uA from a four times wider diode, and the layout keeps the tracks beside the summing node free. A 300 mV step of isolated stage 1 is then 0.45 mV off at 50 ns instead of 3.17 mV. The step bench reads 51.0 ns at tt, 72.9 ns at ss_hot, 68.6 ns at ss_cold and 52.1 ns at ff_cold. What remains is stage 3's DAC switching, whose kick reaches the stage-1 output through stage 2's summing node and units (5.2 mV at 44 ns at tt), and at ss_cold a feedback factor that rises by 5.6 % up to 16 MHz, because the MIM lead capacitors and the gate and wiring capacitance of the summing node move differently with the corner. The design figures of 50 and 65 ns are not met and stay in signoff/pending.
 
+Staircase stopped by the reset edge at ss_hot
+---------------------------------------------
+
+In the clean-clone CI run after the op-amp's load bias went to 40 uA, the staircase at ss_hot stopped at 150.4 ns, right at the falling edge of RST_N, with timestep too small and no node named. The other three corners and the other chain benches, which share that reset pulse, ran through. Holding RST_N low through the supply ramp passed the reset at every corner, but gave no VALID at ff_cold, because a reset that is low from time zero has no falling edge and the logic's asynchronous reset then never acts in simulation. The staircase now pulses RST_N from 250 to 300 ns, after the supply and the bias have settled.
+
 CI over its CPU budget
 ----------------------
 

@@ -17,23 +17,23 @@ dawpa_bias (constant-gm, start-up) --> a 10 uA reference to each stage, the flas
 
 ## Results
 
-Stage 1 is drawn, checked and extracted, and every row below that simulates stage 1 uses its extracted netlist (Magic, capacitance only). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The figures come from one clean-clone run of `.ci/run` (empty HOME, 98 minutes on 8 cores, 655 CPU-minutes), bench by bench as named. That run ended SIGNOFF FAIL on the conversion rows, because the conversion measurement read each slot's held level while the input was still stepping (see `doc/failures.rst`). The conversion figures below were computed from that run's own tables with the measurement as corrected after it, and the correction has not had a CI run of its own. The same fault stopped the run before the stage-1 configuration, whose figures come from a `signoff run` of it in the work tree on the same circuits. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+Stage 1 is drawn, checked and extracted, and every row below that simulates stage 1 uses its extracted netlist (Magic, capacitance only). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The figures come from one clean-clone run of `.ci/run` at the commit that raised the op-amp's load bias to 40 uA (empty HOME, 8 cores), bench by bench as named. That run ended SIGNOFF FAIL on one item: the staircase at ss_hot stopped at the reset edge, 150 ns into the run, with timestep too small, and gave no code row figure there. The staircase's reset pulse moved to 250 ns after that run (`doc/failures.rst`), and the moved pulse was run through the reset and the first conversion at all four corners, not through the whole staircase. The stage-1 configuration ended SIGNOFF PASS in the same run. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| code error, sixteen levels | 1 LSB at tt, 2 LSB at every corner | 0 LSB | 0 LSB | 0 LSB | 0 LSB | staircase |
-| conversion time, SOC to valid code | 400 ns maximum, 300 ns stretch | 230.2 ns | 282.5 ns | 266.5 ns | 183.3 ns | conversion |
-| EOC after SOC, full-scale step | | 227.7 ns | 279.8 ns | 263.9 ns | 180.7 ns | conversion |
-| residue error at the flash freeze, referred to the input | 0.5 LSB (bench) | 0.12 LSB | 0.19 LSB | 0.12 LSB | 0.12 LSB | conversion |
-| comparator hysteresis, stage 1 | 20 to 45 mV | 34.8, 35.6 mV | 40.7, 42.2 mV | 31.0, 31.9 mV | 25.3, 25.2 mV | hysteresis |
-| loop phase margin, worst stage | 55 deg minimum | 78.7 deg | 79.7 deg | 82.7 deg | 77.0 deg | loop |
-| first-stage gain error | 0.4 % maximum | 0.23 % worst of 30 samples | | | | gain |
-| loaded op-amp gain at 0.3 and 0.9 V out | 74 dB minimum (design review) | 85.0 and 85.4 dB lowest of 30 | | | | gain |
-| supply power, four conversions | 10 mW maximum at tt | 2.51 mW | | | | power |
+| code error, sixteen levels | 1 LSB at tt, 2 LSB at every corner | 0 LSB | no figure, see below | 0 LSB | 1 LSB | staircase |
+| conversion time, SOC to valid code | 400 ns maximum, 300 ns stretch | 230.2 ns | 282.4 ns | 266.4 ns | 183.6 ns | conversion |
+| EOC after SOC, full-scale step | | 227.6 ns | 279.7 ns | 263.8 ns | 180.6 ns | conversion |
+| residue error at the flash freeze, referred to the input | 0.5 LSB (bench) | 0.12 LSB | 0.19 LSB | 0.11 LSB | 0.499 LSB | conversion |
+| comparator hysteresis, stage 1 | 20 to 45 mV | 34.7, 35.6 mV | 40.7, 42.3 mV | 31.0, 32.0 mV | 25.3, 25.3 mV | hysteresis |
+| loop phase margin, worst stage | 55 deg minimum | 76.9 deg | 78.4 deg | 81.5 deg | 74.9 deg | loop |
+| first-stage gain error | 0.4 % maximum | 0.22 % worst of 30 samples | | | | gain |
+| loaded op-amp gain at 0.3 and 0.9 V out | 74 dB minimum (design review) | 85.4 and 85.1 dB lowest of 30 | | | | gain |
+| supply power, four conversions | 10 mW maximum at tt | 2.79 mW | | | | power |
 | bias start-up after the supply ramp | 5 us maximum | 0 us | 0 us | 0.022 us | 0 us | startup |
 | bias current into each block | 7 to 14 uA (design) | 11.8 uA | 12.0 uA | 7.3 uA | 11.2 uA | startup |
 
-Stage 1 alone (`signoff/dawpa_stage1.toml`) has no DRC error and matches its schematic in LVS. Its hysteresis row, with a fixed kit-device equivalent of stage 2 as load, reads 34.8 and 35.6 mV at tt, 33.9 and 34.9 mV at ff_hot_low (ff, 1.08 V, 85 C, fast passives) and 31.6 and 32.4 mV at ss_cold_bcs (ss, 1.08 V, -40 C, fast passives), with 2578 fF of extracted wiring. Its area is 251 um by 256 um. The design-review benches, run with `signoff sim` outside CI on the same circuits, give the following. The step bench settles a forced 300 mV flip of the extracted stage 1 to 1 mV in 84.9 ns at tt, 83.8 ns at ss_hot, 63.7 ns at ss_cold and 76.2 ns at ff_cold, and the schematic stage in 54.6 ns at tt, against design figures of 50 and 65 ns. The gate bench puts every DAC mux path under 0.1 % of Ru at every corner, 0.077 % at worst (VCM at ss_cold). The eoc bench gives no EOC and no VALID after a run flop forced set at power-up, and exactly one EOC for each accepted SOC edge at tt. `make crossings` ran the startup, gate, hysteresis, step, loop and eoc benches at three crossings of the specification's ranges (`doc/crossings.rst`). Every row and design figure held there except the step bench's settling, and the lowest phase margin was 67.2 deg, at ff transistors with 1.08 V, 85 C and fast passives.
+Stage 1 alone (`signoff/dawpa_stage1.toml`) has no DRC error and matches its schematic in LVS. Its hysteresis row, with a fixed kit-device equivalent of stage 2 as load, reads 34.8 and 35.7 mV at tt, 33.9 and 34.9 mV at ff_hot_low (ff, 1.08 V, 85 C, fast passives) and 31.6 and 32.4 mV at ss_cold_bcs (ss, 1.08 V, -40 C, fast passives) in the same CI run. Its area is 251 um by 261 um (65458 um2). The design-review benches, run with `signoff sim` outside CI on the same circuits, give the following. The step bench settles a forced 300 mV flip of the extracted stage 1 to 1 mV in 51.0 ns at tt, 72.9 ns at ss_hot, 68.6 ns at ss_cold and 52.1 ns at ff_cold, against design figures of 50 and 65 ns. The gate bench puts every DAC mux path under 0.1 % of Ru at every corner, 0.077 % at worst (VCM at ss_cold). The eoc bench gives no EOC and no VALID after a run flop forced set at power-up, and exactly one EOC for each accepted SOC edge at tt. `make crossings` ran the startup, gate, hysteresis, step, loop and eoc benches at three crossings of the specification's ranges (`doc/crossings.rst`), on the circuits before the op-amp's load bias went to 40 uA, and has not been run since. Every row and design figure held there except the step bench's settling, and the lowest phase margin was 67.2 deg, at ff transistors with 1.08 V, 85 C and fast passives.
 
 The staircase at typical, from the same CI run (staircase bench at tt, extracted stage 1), drawn by `tools/plot_staircase.py` from the run's table:
 
@@ -121,7 +121,8 @@ Two planted faults are caught by `signoff run`. `tests/faults/circuit_gain_shunt
 ## Known limits
 
 - The real-number model, its DNL and ENOB benches, the logic's bench around the model and its OpenROAD flow are not built. The rows that need them, and the two planted faults that go with them, are in `signoff/pending`.
-- A CI run costs about 400 CPU-minutes against the 200 that a 2-core machine can give within CI's two hours. The staircase and conversion benches take most of it (`signoff/pending`, `ci_cpu_budget`).
-- The step bench settles a forced DAC flip of the extracted stage 1 in 85 ns at tt and 84 ns at ss_hot, against design figures of 50 and 65 ns. A tail of about 1 mV remains after stage 2's DAC switches (`signoff/pending`, `stage_settling`). The residue error at the flash freeze stays under 0.2 LSB.
+- A CI run costs about 615 CPU-minutes (570 in the last run, whose staircase at ss_hot stopped early) against the 200 that a 2-core machine can give within CI's two hours. The conversion bench takes 65 to 84 CPU-minutes a corner and the staircase 50 to 63 (`signoff/pending`, `ci_cpu_budget`).
+- The step bench settles a forced DAC flip of the extracted stage 1 in 51.0 ns at tt and 72.9 ns at ss_hot, against design figures of 50 and 65 ns. The kick of stage 3's DAC reaches the stage-1 output through stage 2 (`signoff/pending`, `stage_settling`). The residue error at the flash freeze is at most 0.19 LSB at tt, ss_hot and ss_cold, but 0.499 LSB at ff_cold in one step onto stage 1's upper trip point, where the code was 1 LSB high.
+- The loop bench reaches a true DC operating point at tt, ss_hot and ss_cold, and at ff_cold only through a settled transient (`signoff/pending`, `loop_operating_point`).
 - Stage-1 hysteresis reads 42.2 mV at ss_hot on the extracted stage, 2.8 mV inside the 45 mV limit, against 5.2 mV of margin at ff_cold.
 - Under a 3-sigma comparator offset in the EOC block, EOC can come within a few ns of the flash freeze. The margin is 24 ns at tt and 30 ns at ss_hot.

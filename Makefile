@@ -10,13 +10,14 @@ build/dawpa_logic.vvp: rtl/dawpa_logic.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# signoff sim exits non-zero while the staircase prints no model codes, so the code rows' own verdicts decide
+# the staircase characterises the blocks, runs the transistors and then the model on the same levels
 staircase: logic layout
 	signoff sim signoff/dawpa.toml staircase --corner tt > build/staircase-tt.log || true
+	cat build/signoff/dawpa.sim.staircase/spec/staircase/tt/command.log
 	cat build/staircase-tt.log
-	cat build/signoff/dawpa.sim.staircase/spec/staircase/tt/post.log
 	grep -q '^row code_typical, met' build/staircase-tt.log
 	grep -q '^row code_corners, met' build/staircase-tt.log
+	grep -q '^row model_agreement, met' build/staircase-tt.log
 
 # the small stage-1 configuration runs first, and every configuration runs even when one before it fails
 test: logic layout

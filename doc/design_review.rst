@@ -36,7 +36,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - A model stage with one gain and one offset cannot show a DAC level that is 1 % low, which gives a 0.64 LSB DNL step on transistors.
      - medium
      - The model carries three DAC levels and a gain and offset for each segment.
-     - not built yet, listed in signoff/pending with the model
+     - model test in tests/test_model_bench.py (a 1 % low stage-1 DAC weight moves the model ramp's DNL by 0.64 LSB within 0.1 at both trip points), and fault_circuit_model
    * - DR6
      - With a strong-inversion input pair the hysteresis goes as 1/(mu R) and falls to 18 to 19.5 mV at the fast-transistor, slow-resistor crossing.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - A 20 ns SOC pulse resets the ramp before EOC, SOC held high re-arms the ramp part-way, and VALID cleared by SOC needs a flop that the flow never times.
      - medium
      - An accepted SOC edge sets a transistor flop, edges while busy are ignored, and VALID compares a bit toggled by BUSY with its copy taken by EOC.
-     - eoc bench (pulses of 2 and 20 ns, SOC held high, gaps of 2, 10 and 30 ns, SOC while busy, restart 5 ns after BUSY falls) and the logic test
+     - eoc bench (pulses of 2 and 20 ns, SOC held high, gaps of 2, 10 and 30 ns, SOC while busy, restart 5 ns after BUSY falls) and the logic bench
    * - DR8
      - The EOC comparator trips at VCM plus half its hysteresis and adds its own delay, so EOC comes 7 to 11 % later than RC ln 2 plus 10 ns.
      - low
@@ -76,7 +76,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - No reset value of the toggle bit and its copy makes VALID rise only at the first EOC.
      - medium
      - Both bits reset to the same value and a flag, cleared by RST_N and set by EOC, gates VALID.
-     - logic test (tests/logic), first conversion of the staircase
+     - logic bench (benches/logic.sv), first conversion of the staircase
    * - FL1
      - The summing-node capacitance beside the lead capacitors makes the feedback factor fall from one quarter at DC to about 0.17 above the units' corner near 4 MHz, so a 300 mV step leaves a tail of a few percent with about 40 ns and needs 100 to 114 ns to settle to 1 mV.
      - high

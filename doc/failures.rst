@@ -158,3 +158,33 @@ A profile of the first 1.3 us of the staircase at tt (one start-up and two conve
 Six attempts on the step control failed. Setting xtrtol to 7 stopped two staircases with timestep too small, xtrtol of 3 stopped the staircase at ss_cold at its first freeze, and chgtol of 1e-13 stopped runs at a stage freeze at tt. In the profile, xtrtol of 7 gave no VALID at the first conversion and stopped at the second EOC with timestep too small, with itl4 raised to 40 and to 100 alike, and with the logic's input thresholds spread to 0.45 and 0.55 VDD. The same deck without the logic at trtol 7 stopped at the first EOC with trouble at VREFL. The step control stays at trtol 1.
 
 What was cut instead: the conversion bench's ramp runs at 0.15 mV/ns only across the two windows that hold the four trip points at every corner and at 1 mV/ns between them, and the measurement fails when a trip point lies outside those windows. The gain bench takes 5 ns steps in its settled holds, which gave the same gain figures to four digits at 66 % of the CPU time. A shorter hysteresis step (2 ns) read 0.13 mV less at ss_hot, 2.7 mV from the limit, so the hysteresis bench keeps 0.5 ns. The budget is not met and stays in signoff/pending with the figure of the last CI run.
+
+Real-number model too slow
+--------------------------
+
+A first model that stepped the whole chain at a fixed 0.5 ns would have taken about 650 CPU-seconds for the 8192 conversions of the ramp and the sine, because vvp spends about 0.5 us on a statement. Each stage now runs in its own block on its own variables, the comparator crossings are interpolated within a step so that steps can be 2 ns, the step grows to 8 and 32 ns as the chain settles, and the model sleeps while the chain is settled until the input or a latched bit moves. The 8192 conversions take about 25 CPU-seconds.
+
+Icarus pitfalls in the model and its benches
+--------------------------------------------
+
+Icarus 13's ``$isunknown`` returned 1 on a fully known concatenation that held a net, so the runner and the logic bench test for unknown bits with a reduction XOR against ``1'bx``. vvp crashed on an automatic task whose ``inout`` arguments were bound to bit-selects, and the model avoids such tasks.
+
+Model decisions lost at the first conversion
+--------------------------------------------
+
+With characterised parameters the model gave ENOB 4.9 on its sine. The first sixteen samples read 127 and 191 in place of codes up to 255, and every later sample was right. All comparator decisions start low, and the first step interpolated the crossing time from the input's change over that step. With VCM at 0.599998 V against a first level of 0.6 V, that change was 2 uV, so the crossing fell far before time zero, its due time came out negative, which the model reads as no change, and stage 1's decision never reached its output until the input crossed back. The crossing is now kept within the step. A model test starts with VCM 2 uV off and checks the first codes.
+
+Characterisation against a real next stage
+-------------------------------------------
+
+The characterisation first loaded each stage under test with a real ``dawpa_stage``, and the run stopped three times with timestep too small at the load stage's summing node, where its own comparators switched, at reltol of 1e-4 and 1e-3 and with KLU and Sparse alike. Each stage now drives the fixed kit-device copy of a stage input that the stage-1 bench uses. At reltol 1e-4 the run still stopped at 4.26 us at stage 2's summing node, so the characterisation runs at reltol 1e-3 with KLU, whose held levels and gains agree with a 1e-4 run to 0.3 uV and 1e-6.
+
+EOC run flop at coarse time steps
+---------------------------------
+
+With reltol 1e-3 and no XSPICE device in the deck, ngspice took 2 to 5 ns steps through the EOC block, and at ss_hot and ff_cold the run flop fell into its other state within one step, so BUSY dropped with no freeze. With steps of at most 1 ns, or with the trtol of 1 that the logic bridges force in the chain benches, EOC came at 280 ns at ss_hot. The characterisation runs the EOC block from its own deck with steps of at most 0.5 ns.
+
+Model fault common to every stage cancels
+-----------------------------------------
+
+The first planted model fault drew the DAC unit 3 % long in the shared stage cell, so that every stage's DAC weight fell by 3 %. The model's ramp then read a DNL of only 0.48 LSB at tt, although stage 1's residue alone moved by 9.8 mV. Across stage 1's lower trip point stage 2's decision moves from -1 to +1, and stage 2's equal weight error, twice over and at half the weight, cancels stage 1's step to first order. A weight error in one stage is what the code shows. The planted fault now gives stage 1's DAC unit alone the wrong length, and the ramp reads a missing code (DNL of 1 LSB) at tt.

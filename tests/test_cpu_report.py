@@ -59,3 +59,26 @@ def test_garbled_time_fails(tmp_path, number):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(cpu_report.ReportError):
         cpu_report.collect(str(tmp_path))
+
+
+def write_command(top, path, log):
+    folder = top.joinpath(*path.split("/"))
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(log)
+    return folder
+
+
+def test_command_bench_counts_once(tmp_path):
+    folder = write_command(tmp_path, "spec/model/ss_cold", "dnl_lsb = 0.1\n" + timed("150", "CPU"))
+    inner = folder / "characterise"
+    inner.mkdir()
+    (inner / "run.sp").write_text("* deck\n")
+    (inner / "run.log").write_text(timed("100", "CPU"))
+    write_run(tmp_path, "spec/gain/tt", timed("60"))
+    assert cpu_report.collect(str(tmp_path))[0] == {("", "model", "ss_cold"): [1, 150.0], ("", "gain", "tt"): [1, 60.0]}
+
+
+def test_command_without_time_fails(tmp_path):
+    write_command(tmp_path, "spec/flow/tt", "violations = 0\n")
+    with pytest.raises(cpu_report.ReportError):
+        cpu_report.collect(str(tmp_path))

@@ -1,15 +1,24 @@
 import os
-import re
-import subprocess
+import sys
 
-ROOT = os.path.join(os.path.dirname(__file__), "..")
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import logic  # noqa: E402
 
 
-def test_logic_bench(tmp_path):
-    image = str(tmp_path / "logic_tb.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", image, os.path.join(ROOT, "tests/logic/dawpa_logic_tb.sv"),
-                    os.path.join(ROOT, "rtl/dawpa_logic.sv")], check=True)
-    result = subprocess.run(["vvp", "-N", image], capture_output=True, text=True, check=True)
-    found = re.search(r"^logic failures = (\d+)$", result.stdout, re.MULTILINE)
-    assert found, result.stdout
-    assert int(found.group(1)) == 0, result.stdout
+def test_count_read():
+    assert logic.failure_count("conversions = 466\nfailures = 12\n") == 12
+    assert logic.failure_count("fail: code 3 for 0.3 V\nfailures = 0\n") == 0
+
+
+@pytest.mark.parametrize("output", [
+    "conversions = 466\n",
+    "failures = 1\nfailures = 0\n",
+    "failures = many\n",
+    "failures = -1\n",
+    "",
+])
+def test_missing_or_garbled_count_fails(output):
+    with pytest.raises(logic.BenchError):
+        logic.failure_count(output)

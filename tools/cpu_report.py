@@ -1,4 +1,8 @@
-"""Time of each ngspice run under a signoff folder, summed by bench and corner, from the line that rusage prints."""
+"""Time of each ngspice run and command bench under a signoff folder, summed by bench and corner.
+
+A deck's run.log has the line that rusage prints, and a command bench prints a line of the same form
+for the CPU time of everything it started.
+"""
 
 import argparse
 import os
@@ -44,12 +48,20 @@ def where(folder, top):
 
 
 def collect(top):
-    """{(fault, bench, corner): [runs, seconds]} and the kinds seen, for every deck signoff wrote under top."""
+    """{(fault, bench, corner): [runs, seconds]} and the kinds seen, for every deck and command run under top."""
     totals, kinds = {}, set()
+    commands = []
     for folder, _, files in sorted(os.walk(top)):
-        if "run.sp" not in files:
+        if any(folder.startswith(command + os.sep) for command in commands):
             continue
-        seconds, kind = run_time(os.path.join(folder, "run.log"))
+        if "command.log" in files:
+            commands.append(folder)
+            log = "command.log"
+        elif "run.sp" in files:
+            log = "run.log"
+        else:
+            continue
+        seconds, kind = run_time(os.path.join(folder, log))
         fault, bench, corner, _ = where(folder, top)
         entry = totals.setdefault((fault, bench, corner), [0, 0.0])
         entry[0] += 1

@@ -87,7 +87,8 @@ cw22 ib6 0 20f
 cw23 ibf 0 20f
 
 * reltol 1e-4 stopped with timestep too small at a stage's summing node, and 1e-3 moved no held level by 1 uV
-.option method=gear reltol=1e-3 klu
+* trtol 1, as the chain benches run, since the default of 7 stopped a run at a summing node at ss_hot
+.option method=gear reltol=1e-3 trtol=1 klu
 .control
 set num_threads=1
 set wr_singlescale

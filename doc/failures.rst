@@ -188,3 +188,8 @@ Model fault common to every stage cancels
 -----------------------------------------
 
 The first planted model fault drew the DAC unit 3 % long in the shared stage cell, so that every stage's DAC weight fell by 3 %. The model's ramp then read a DNL of only 0.48 LSB at tt, although stage 1's residue alone moved by 9.8 mV. Across stage 1's lower trip point stage 2's decision moves from -1 to +1, and stage 2's equal weight error, twice over and at half the weight, cancels stage 1's step to first order. A weight error in one stage is what the code shows. The planted fault now gives stage 1's DAC unit alone the wrong length, and the ramp reads a missing code (DNL of 1 LSB) at tt.
+
+Characterisation stopped under the planted model fault
+------------------------------------------------------
+
+In the clean-clone CI run at b8a333d every row was met, but the planted fault that draws stage 1's DAC unit 3 % long was not judged at ss_hot. There the characterisation of the patched circuit stopped at 4.99 us, on the falling ramp, with timestep too small at the summing node of the characterised ``dawpa_stage``, and the dnl row had no figure at that corner, while it read a missing code at the other three. The characterisation ran at ngspice's default trtol of 7, where the chain benches run at the trtol of 1 that their logic bridges force. At trtol 1 the patched circuit runs through at ss_hot and reads a missing code there too, and the product's model bench gives the same DNL at every corner to 0.002 LSB except ss_cold (0.064 for 0.190 LSB). A characterisation and model run then takes about 3.5 CPU-minutes a corner instead of 2.6.

@@ -17,25 +17,34 @@ dawpa_bias (constant-gm, start-up) --> a 10 uA reference to each stage, the flas
 
 ## Results
 
-Stage 1 is drawn, checked and extracted, and every row below that simulates stage 1 uses its extracted netlist (Magic, capacitance only). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The figures come from one clean-clone run of `.ci/run` at the commit that raised the op-amp's load bias to 40 uA (empty HOME, 8 cores), bench by bench as named. That run ended SIGNOFF FAIL on one item: the staircase at ss_hot stopped at the reset edge, 150 ns into the run, with timestep too small, and gave no code row figure there. The staircase's reset pulse moved to 250 ns after that run (`doc/failures.rst`), and the moved pulse was run through the reset and the first conversion at all four corners, not through the whole staircase. The stage-1 configuration ended SIGNOFF PASS in the same run. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+Stage 1 is drawn, checked and extracted, and every transistor row below simulates its extracted netlist (Magic, capacitance only). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The model rows come from the real-number model with parameters that the same bench measured on those blocks at its own corner. The figures come from one clean-clone run of `.ci/run` at b8a333d (empty HOME, 8 cores), bench by bench as named, in which every row of both configurations was met. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
-|---|---|---|---|---|---|---|
-| code error, sixteen levels | 1 LSB at tt, 2 LSB at every corner | 0 LSB | no figure, see below | 0 LSB | 1 LSB | staircase |
-| conversion time, SOC to valid code | 400 ns maximum, 300 ns stretch | 230.2 ns | 282.4 ns | 266.4 ns | 183.6 ns | conversion |
-| EOC after SOC, full-scale step | | 227.6 ns | 279.7 ns | 263.8 ns | 180.6 ns | conversion |
-| residue error at the flash freeze, referred to the input | 0.5 LSB (bench) | 0.12 LSB | 0.19 LSB | 0.11 LSB | 0.499 LSB | conversion |
-| comparator hysteresis, stage 1 | 20 to 45 mV | 34.7, 35.6 mV | 40.7, 42.3 mV | 31.0, 32.0 mV | 25.3, 25.3 mV | hysteresis |
-| loop phase margin, worst stage | 55 deg minimum | 76.9 deg | 78.4 deg | 81.5 deg | 74.9 deg | loop |
-| first-stage gain error | 0.4 % maximum | 0.22 % worst of 30 samples | | | | gain |
-| loaded op-amp gain at 0.3 and 0.9 V out | 74 dB minimum (design review) | 85.4 and 85.1 dB lowest of 30 | | | | gain |
-| supply power, four conversions | 10 mW maximum at tt | 2.79 mW | | | | power |
-| bias start-up after the supply ramp | 5 us maximum | 0 us | 0 us | 0.022 us | 0 us | startup |
-| bias current into each block | 7 to 14 uA (design) | 11.8 uA | 12.0 uA | 7.3 uA | 11.2 uA | startup |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench | from |
+|---|---|---|---|---|---|---|---|
+| code error, sixteen levels | 1 LSB at tt, 2 LSB at every corner | 0 LSB | 0 LSB | 0 LSB | 1 LSB | staircase | transistors, stage 1 extracted |
+| model against transistors, same sixteen levels | 1 LSB | 0 LSB | 0 LSB | 0 LSB | 1 LSB | staircase | model and transistors |
+| DNL, model ramp of 16 steps a code | 0.7 LSB | 0.064 LSB | 0.189 LSB | 0.190 LSB | 0.065 LSB | model | model |
+| INL, same ramp | | 0.105 LSB | 0.205 LSB | 0.227 LSB | 0.113 LSB | model | model |
+| ENOB, model sine of 4096 held samples | 7.5 bit minimum, stretch | 7.94 bit | 7.85 bit | 7.94 bit | 7.65 bit | model | model, no noise |
+| conversion time, SOC to valid code | 400 ns maximum, 300 ns stretch | 230.2 ns | 282.4 ns | 266.4 ns | 183.6 ns | conversion | transistors, stage 1 extracted |
+| EOC after SOC, full-scale step | | 227.6 ns | 279.7 ns | 263.8 ns | 180.6 ns | conversion | transistors, stage 1 extracted |
+| residue error at the flash freeze, referred to the input | 0.5 LSB (bench) | 0.12 LSB | 0.19 LSB | 0.11 LSB | 0.499 LSB | conversion | transistors, stage 1 extracted |
+| comparator hysteresis, stage 1 | 20 to 45 mV | 34.7, 35.6 mV | 40.7, 42.3 mV | 31.0, 32.0 mV | 25.3, 25.3 mV | hysteresis | extracted |
+| loop phase margin, worst stage | 55 deg minimum | 76.9 deg | 78.4 deg | 81.5 deg | 74.9 deg | loop | stage 1 extracted |
+| first-stage gain error | 0.4 % maximum | 0.22 % worst of 30 samples | | | | gain | extracted, mismatch |
+| loaded op-amp gain at 0.3 and 0.9 V out | 74 dB minimum (design review) | 85.4 and 85.1 dB lowest of 30 | | | | gain | extracted, mismatch |
+| supply power, four conversions | 10 mW maximum at tt | 2.79 mW | | | | power | transistors, stage 1 extracted |
+| bias start-up after the supply ramp | 5 us maximum | 0 us | 0 us | 0.022 us | 0 us | startup | schematic |
+| bias current into each block | 7 to 14 uA (design) | 11.8 uA | 12.0 uA | 7.3 uA | 11.2 uA | startup | schematic |
+| logic bench failures | 0 | 0 | | | | logic | logic with the model at design values |
+| flow violations, routing and DRC | 0 | 0 | | | | flow | routed logic |
+| flow setup and hold slack, slow and fast corners, 5 % derate | 0 ns minimum | 17.06 and 0.112 ns | | | | flow | routed logic |
 
-Stage 1 alone (`signoff/dawpa_stage1.toml`) has no DRC error and matches its schematic in LVS. Its hysteresis row, with a fixed kit-device equivalent of stage 2 as load, reads 34.8 and 35.7 mV at tt, 33.9 and 34.9 mV at ff_hot_low (ff, 1.08 V, 85 C, fast passives) and 31.6 and 32.4 mV at ss_cold_bcs (ss, 1.08 V, -40 C, fast passives) in the same CI run. Its area is 251 um by 261 um (65458 um2). The design-review benches, run with `signoff sim` outside CI on the same circuits, give the following. The step bench settles a forced 300 mV flip of the extracted stage 1 to 1 mV in 51.0 ns at tt, 72.9 ns at ss_hot, 68.6 ns at ss_cold and 52.1 ns at ff_cold, against design figures of 50 and 65 ns. The gate bench puts every DAC mux path under 0.1 % of Ru at every corner, 0.077 % at worst (VCM at ss_cold). The eoc bench gives no EOC and no VALID after a run flop forced set at power-up, and exactly one EOC for each accepted SOC edge at tt. `make crossings` ran the startup, gate, hysteresis, step, loop and eoc benches at three crossings of the specification's ranges (`doc/crossings.rst`), on the circuits before the op-amp's load bias went to 40 uA, and has not been run since. Every row and design figure held there except the step bench's settling, and the lowest phase margin was 67.2 deg, at ff transistors with 1.08 V, 85 C and fast passives.
+At ff_cold the transistors gave 219 for 218 at the fifteenth level, and the model gave 174 for 173 at the twelfth, so both the code row and the agreement row stand 1 LSB from ideal there. The model's DNL steps lie where stage 1 and stage 2 change their decisions, and its lower ENOB at ff_cold comes from its settling, whose time constant the characterisation fits at 19.2 ns there.
 
-The staircase at typical, from the same CI run (staircase bench at tt, extracted stage 1), drawn by `tools/plot_staircase.py` from the run's table:
+Stage 1 alone (`signoff/dawpa_stage1.toml`) has no DRC error and matches its schematic in LVS. Its hysteresis row, with a fixed kit-device equivalent of stage 2 as load, reads 31.6 to 35.7 mV over tt, ff_hot_low (ff, 1.08 V, 85 C, fast passives) and ss_cold_bcs (ss, 1.08 V, -40 C, fast passives) in the same CI run. Its area is 251 um by 261 um (65458 um2). The routed logic's cells take 3021 um2 without fill. The design-review benches, run with `signoff sim` outside CI on the same circuits, give the following. The step bench settles a forced 300 mV flip of the extracted stage 1 to 1 mV in 51.0 ns at tt, 72.9 ns at ss_hot, 68.6 ns at ss_cold and 52.1 ns at ff_cold, against design figures of 50 and 65 ns. The gate bench puts every DAC mux path under 0.1 % of Ru at every corner, 0.077 % at worst (VCM at ss_cold). The eoc bench gives no EOC and no VALID after a run flop forced set at power-up, and exactly one EOC for each accepted SOC edge at tt. `make crossings` ran the startup, gate, hysteresis, step, loop and eoc benches at three crossings of the specification's ranges (`doc/crossings.rst`), on the circuits before the op-amp's load bias went to 40 uA, and has not been run since. Every row and design figure held there except the step bench's settling, and the lowest phase margin was 67.2 deg, at ff transistors with 1.08 V, 85 C and fast passives.
+
+The staircase at typical, from the same CI run (staircase bench at tt, extracted stage 1), drawn by `tools/plot_staircase.py` from the run's table. `doc/datasheet.rst` has the model's DNL, INL and spectrum and the settling of a forced decision.
 
 ![staircase at tt](doc/staircase_tt.png)
 
@@ -128,8 +137,9 @@ Four planted faults are run by `signoff run`, each a patch applied to a copy. `t
 
 ## Known limits
 
-- The real-number model, its DNL and ENOB benches, the logic's bench around the model and its OpenROAD flow are not built. The rows that need them, and the two planted faults that go with them, are in `signoff/pending`.
-- A CI run costs about 615 CPU-minutes (570 in the last run, whose staircase at ss_hot stopped early) against the 200 that a 2-core machine can give within CI's two hours. The conversion bench takes 65 to 84 CPU-minutes a corner and the staircase 50 to 63 (`signoff/pending`, `ci_cpu_budget`).
+- The model's settling is one first-order time constant a stage, fitted to the median of seven step responses that overshoot and then leave a slow tail. It reads 6.7 to 19.2 ns across the corners against about 9 to 13 ns from the step bench's time to 1 mV, so the model's timing near a freeze is rough. Its codes rest on the measured DAC levels, gains, offsets and trip points, which is what the staircase compares.
+- The model adds no noise. ngspice has no periodic noise analysis, and no `.noise` estimate was made here, so the model's ENOB leaves out thermal noise.
+- A CI run costs 651 CPU-minutes and took 112 minutes on 8 cores, against the 200 CPU-minutes that a 2-core machine can give within CI's two hours. The conversion bench takes 72 to 92 minutes a corner and the staircase 48 to 63, as `.ci/run` prints them (`signoff/pending`, `ci_cpu_budget`).
 - The step bench settles a forced DAC flip of the extracted stage 1 in 51.0 ns at tt and 72.9 ns at ss_hot, against design figures of 50 and 65 ns. The kick of stage 3's DAC reaches the stage-1 output through stage 2 (`signoff/pending`, `stage_settling`). The residue error at the flash freeze is at most 0.19 LSB at tt, ss_hot and ss_cold, but 0.499 LSB at ff_cold in one step onto stage 1's upper trip point, where the code was 1 LSB high.
 - The loop bench reaches a true DC operating point at tt, ss_hot and ss_cold, and at ff_cold only through a settled transient (`signoff/pending`, `loop_operating_point`).
 - Stage-1 hysteresis reads 42.2 mV at ss_hot on the extracted stage, 2.8 mV inside the 45 mV limit, against 5.2 mV of margin at ff_cold.

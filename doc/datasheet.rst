@@ -254,7 +254,7 @@ Key parameters
      - routed logic
      - flow, CI
 
-Supply power was simulated at tt only, as the specification sets it. The gain error and the op-amp gain come from 30 fixed-seed mismatch samples at tt, whose lowest loaded op-amp gain is 85.1 dB at 0.9 V out. The ENOB leaves out thermal noise: the model adds none, since ngspice has no periodic noise analysis and no ``.noise`` estimate was made for this datasheet.
+The model rows come from CI, whose characterisation ran at ngspice's default trtol of 7. It now runs at trtol 1, after it stopped under a planted fault at ss_hot, and the model bench then gave DNL of 0.064 to 0.189 LSB and ENOB of 7.88 to 7.97 bit over the four corners with ``signoff sim``, outside CI. Supply power was simulated at tt only, as the specification sets it. The gain error and the op-amp gain come from 30 fixed-seed mismatch samples at tt, whose lowest loaded op-amp gain is 85.1 dB at 0.9 V out. The ENOB leaves out thermal noise. The model adds none, since ngspice has no periodic noise analysis and no ``.noise`` estimate was made for this datasheet.
 
 Curves
 ------
@@ -282,7 +282,7 @@ Stage 1 as drawn by ``layout/dawpa_stage1.py``, plotted by ``tools/plot_layout.p
 Unmet and open
 --------------
 
-Every row of the specification is met in CI. Three design figures and a budget are not met and stand in ``signoff/pending`` after the attempts recorded in ``doc/failures.rst``.
+Every row of the specification is met in CI, where one planted fault went unjudged at ss_hot (see the README). The settling design figure, the loop bench's DC operating point at ff_cold and the CI budget are not met and stand in ``signoff/pending`` after the attempts recorded in ``doc/failures.rst``.
 
 .. list-table::
    :header-rows: 1

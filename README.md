@@ -17,7 +17,7 @@ dawpa_bias (constant-gm, start-up) --> a 10 uA reference to each stage, the flas
 
 ## Results
 
-Stage 1 is drawn, checked and extracted, and every transistor row below simulates its extracted netlist (Magic, capacitance only). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The model rows come from the real-number model with parameters that the same bench measured on those blocks at its own corner. The figures come from one clean-clone run of `.ci/run` at b8a333d (empty HOME, 8 cores), bench by bench as named, in which every row of both configurations was met. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+Stage 1 is drawn, checked and extracted, and every transistor row below simulates its extracted netlist (Magic, capacitance only). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The model rows come from the real-number model with parameters that the same bench measured on those blocks at its own corner. The figures come from one clean-clone run of `.ci/run` at b8a333d (empty HOME, 8 cores), bench by bench as named, in which every row of both configurations was met. That run still ended SIGNOFF FAIL on one planted fault: under `fault_circuit_model` the characterisation stopped at ss_hot with timestep too small, so the dnl row had no figure at that corner, though it read a missing code at the other three. The characterisation now runs at trtol 1 (`doc/failures.rst`). After that change the model bench, run with `signoff sim` at each corner, gave DNL of 0.064, 0.189, 0.064 and 0.065 LSB and ENOB of 7.93, 7.88, 7.97 and 7.96 bit at tt, ss_hot, ss_cold and ff_cold, the patched copy read a missing code at ss_hot, and the model on the staircase levels with the new parameters differed from CI's transistor codes by 1 LSB at ff_cold alone. No whole CI run was made after the change. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench | from |
 |---|---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Stage 1 is drawn, checked and extracted, and every transistor row below simulate
 | flow violations, routing and DRC | 0 | 0 | | | | flow | routed logic |
 | flow setup and hold slack, slow and fast corners, 5 % derate | 0 ns minimum | 17.06 and 0.112 ns | | | | flow | routed logic |
 
-At ff_cold the transistors gave 219 for 218 at the fifteenth level, and the model gave 174 for 173 at the twelfth, so both the code row and the agreement row stand 1 LSB from ideal there. The model's DNL steps lie where stage 1 and stage 2 change their decisions, and its lower ENOB at ff_cold comes from its settling, whose time constant the characterisation fits at 19.2 ns there.
+At ff_cold the transistors gave 219 for 218 at the fifteenth level, and the model gave 174 for 173 at the twelfth, so both the code row and the agreement row stand 1 LSB from ideal there. The model's DNL steps lie where stage 1 and stage 2 change their decisions, and its lower ENOB at ff_cold in CI came from its settling, whose time constant that characterisation fitted at 19.2 ns there.
 
 Stage 1 alone (`signoff/dawpa_stage1.toml`) has no DRC error and matches its schematic in LVS. Its hysteresis row, with a fixed kit-device equivalent of stage 2 as load, reads 31.6 to 35.7 mV over tt, ff_hot_low (ff, 1.08 V, 85 C, fast passives) and ss_cold_bcs (ss, 1.08 V, -40 C, fast passives) in the same CI run. Its area is 251 um by 261 um (65458 um2). The routed logic's cells take 3021 um2 without fill. The design-review benches, run with `signoff sim` outside CI on the same circuits, give the following. The step bench settles a forced 300 mV flip of the extracted stage 1 to 1 mV in 51.0 ns at tt, 72.9 ns at ss_hot, 68.6 ns at ss_cold and 52.1 ns at ff_cold, against design figures of 50 and 65 ns. The gate bench puts every DAC mux path under 0.1 % of Ru at every corner, 0.077 % at worst (VCM at ss_cold). The eoc bench gives no EOC and no VALID after a run flop forced set at power-up, and exactly one EOC for each accepted SOC edge at tt. `make crossings` ran the startup, gate, hysteresis, step, loop and eoc benches at three crossings of the specification's ranges (`doc/crossings.rst`), on the circuits before the op-amp's load bias went to 40 uA, and has not been run since. Every row and design figure held there except the step bench's settling, and the lowest phase margin was 67.2 deg, at ff transistors with 1.08 V, 85 C and fast passives.
 
@@ -137,7 +137,7 @@ Four planted faults are run by `signoff run`, each a patch applied to a copy. `t
 
 ## Known limits
 
-- The model's settling is one first-order time constant a stage, fitted to the median of seven step responses that overshoot and then leave a slow tail. It reads 6.7 to 19.2 ns across the corners against about 9 to 13 ns from the step bench's time to 1 mV, so the model's timing near a freeze is rough. Its codes rest on the measured DAC levels, gains, offsets and trip points, which is what the staircase compares.
+- The model's settling is one first-order time constant a stage, fitted to the median of seven step responses that overshoot and then leave a slow tail. It read 3.6 to 19.2 ns across stages and corners in the runs made here, against about 9 to 13 ns from the step bench's time to 1 mV, so the model's timing near a freeze is rough. Its codes rest on the measured DAC levels, gains, offsets and trip points, which is what the staircase compares.
 - The model adds no noise. ngspice has no periodic noise analysis, and no `.noise` estimate was made here, so the model's ENOB leaves out thermal noise.
 - A CI run costs 651 CPU-minutes and took 112 minutes on 8 cores, against the 200 CPU-minutes that a 2-core machine can give within CI's two hours. The conversion bench takes 72 to 92 minutes a corner and the staircase 48 to 63, as `.ci/run` prints them (`signoff/pending`, `ci_cpu_budget`).
 - The step bench settles a forced DAC flip of the extracted stage 1 in 51.0 ns at tt and 72.9 ns at ss_hot, against design figures of 50 and 65 ns. The kick of stage 3's DAC reaches the stage-1 output through stage 2 (`signoff/pending`, `stage_settling`). The residue error at the flash freeze is at most 0.19 LSB at tt, ss_hot and ss_cold, but 0.499 LSB at ff_cold in one step onto stage 1's upper trip point, where the code was 1 LSB high.

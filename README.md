@@ -17,7 +17,7 @@ dawpa_bias (constant-gm, start-up) --> a 10 uA reference to each stage, the flas
 
 ## Results
 
-Stage 1 is drawn, checked and extracted, and every transistor row below simulates its extracted netlist (Magic, capacitance only). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The model rows come from the real-number model with parameters that the same bench measured on those blocks at its own corner. The figures come from one clean-clone run of `.ci/run` at b8a333d (empty HOME, 8 cores), bench by bench as named, in which every row of both configurations was met. That run still ended SIGNOFF FAIL on one planted fault: under `fault_circuit_model` the characterisation stopped at ss_hot with timestep too small, so the dnl row had no figure at that corner, though it read a missing code at the other three. The characterisation now runs at trtol 1 (`doc/failures.rst`). After that change the model bench, run with `signoff sim` at each corner, gave DNL of 0.064, 0.189, 0.064 and 0.065 LSB and ENOB of 7.93, 7.88, 7.97 and 7.96 bit at tt, ss_hot, ss_cold and ff_cold, the patched copy read a missing code at ss_hot, and the model on the staircase levels with the new parameters differed from CI's transistor codes by 1 LSB at ff_cold alone. No whole CI run was made after the change. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+Stage 1 is drawn, checked and extracted, and every transistor row below simulates its extracted netlist (Magic, capacitance only). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The model rows come from the real-number model with parameters that the same bench measured on those blocks at its own corner. The figures come from one clean-clone run of `.ci/run` at b8a333d (empty HOME, 8 cores), bench by bench as named, in which every row of both configurations was met. That run still ended SIGNOFF FAIL on one planted fault: under `fault_circuit_model` the characterisation stopped at ss_hot with timestep too small, so the dnl row had no figure at that corner, though it read a missing code at the other three. The characterisation now runs at trtol 1 (`doc/failures.rst`). After that change the model bench, run with `signoff sim` at each corner, gave DNL of 0.064, 0.189, 0.064 and 0.065 LSB and ENOB of 7.93, 7.88, 7.97 and 7.96 bit at tt, ss_hot, ss_cold and ff_cold, the patched copy read a missing code at ss_hot, and the model on the staircase levels with the new parameters differed from CI's transistor codes by 1 LSB at ff_cold alone. A faults-only `signoff run` on a clean clone after the change read DNL of 1 LSB at all four corners under that fault, but its clean baseline, which reruns the staircase at every corner, did not finish in that session, so it gave no verdict line. No whole CI run was made after the change. The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench | from |
 |---|---|---|---|---|---|---|---|

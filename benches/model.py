@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import resource
 import subprocess
 import sys
 
@@ -11,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LSB = 0.6 / 256
+LSB = measure.LSB
 CODES = 256
 RAMP_STEPS = 16
 SINE = {"count": 4096, "cycles": 127, "amplitude": 0.2985}
@@ -176,13 +175,6 @@ def enob(codes, cycles=SINE["cycles"]):
     return (sinad - 1.76) / 6.02, sinad
 
 
-def cpu_line():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    seconds = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
-    return f"Total CPU time (seconds) = {seconds:.2f}"
-
-
 def staircase_bench(folder):
     params = characterise(folder)
     image = build_model(folder)
@@ -219,9 +211,7 @@ def main(argv=None):
             linearity_bench(folder)
     except (BenchError, measure.MeasureError) as error:
         print(f"error: {error}")
-        print(cpu_line())
         return 1
-    print(cpu_line())
     return 0
 
 

@@ -50,6 +50,9 @@ clean:
 	rm -rf build
 
 # stage 1 drawn from its schematic, always redrawn as the circuits change
+# give each klayout run its own TMPDIR, since the kit's PCell library writes a fixed file there at every start
 layout:
 	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dawpa_stage1.py
+	tmp=$$(mktemp -d $(CURDIR)/build/klayout.XXXXXX) && \
+	TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dawpa_stage1.py && \
+	rm -rf $$tmp

@@ -11,6 +11,8 @@ vvcm vcm_s 0 0.6
 rvcm vcm_s vcm 5
 vrefh vrefh_s 0 0.9
 rrefh vrefh_s vrefh 5
+rrefll vrefl_s vrefl_lad 5
+rrefhl vrefh_s vrefh_lad 5
 
 * ramp with the latches open, 0.15 mV/ns across a window around each trip point and 1 mV/ns between them,
 * then eight slots of 800 ns, each a step with a start of conversion, a second conversion 350 ns later on
@@ -53,7 +55,7 @@ chh2 hold_h2 0 1p
 chl2 hold_l2 0 1p
 .model track sw(vt=0.5 vh=0.1 ron=100 roff=1e15)
 
-xadc vin vrefl vcm vrefh soc rst_n busy eoc h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3 vdd 0 dawpa_adc
+xadc vin vrefl vcm vrefh vrefl_lad vrefh_lad soc rst_n busy eoc h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3 vdd 0 dawpa_adc
 
 * logic in Icarus behind bridges, vectors most significant bit first
 abridge_in [rst_n busy eoc h6 h5 h4 h3 h2 h1 l6 l5 l4 l3 l2 l1 q3 q2 q1]

@@ -12,6 +12,8 @@ vvcm vcm_s 0 0.6
 rvcm vcm_s vcm 5
 vrefh vrefh_s 0 0.9
 rrefh vrefh_s vrefh 5
+rrefll vrefl_s vrefl_lad 5
+rrefhl vrefh_s vrefh_lad 5
 
 * sixteen held levels at 0.3 V + (15k + 8.5) LSB, so the low four code bits take every value
 * 400 ns a level: 10 ns to the start, about 300 ns of conversion at ss_hot, then the reset
@@ -33,7 +35,7 @@ rin vin_s vin 10
 vsoc soc 0 pulse(0 {vdd} 410n 1n 1n 50n 400n)
 vrst rst_n 0 pwl(0 0 100n {vdd} 250n {vdd} 251n 0 300n 0 301n {vdd})
 
-xadc vin vrefl vcm vrefh soc rst_n busy eoc h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3 vdd 0 dawpa_adc
+xadc vin vrefl vcm vrefh vrefl_lad vrefh_lad soc rst_n busy eoc h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3 vdd 0 dawpa_adc
 
 * logic in Icarus behind bridges, vectors most significant bit first
 abridge_in [rst_n busy eoc h6 h5 h4 h3 h2 h1 l6 l5 l4 l3 l2 l1 q3 q2 q1]

@@ -1,7 +1,8 @@
-.subckt dawpa_adc vin vrefl vcm vrefh soc rst_n busy eoc h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3 vdd vss
+.subckt dawpa_adc vin vrefl vcm vrefh vrefl_lad vrefh_lad soc rst_n busy eoc h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3 vdd vss
 
 xbias ib1 ib2 ib3 ib4 ib5 ib6 ibf ibe vdd vss dawpa_bias
-xladder vrefl vrefh t375 t450 t525 t600 t675 t750 t825 vss dawpa_ladder
+* the ladder, the eoc divider and the ramp string take their own reference pins
+xladder vrefl_lad vrefh_lad t375 t450 t525 t600 t675 t750 t825 vss dawpa_ladder
 
 xstage1 vin r1 r1 vrefl vcm vrefh t675 t525 fz1 h1 l1 ib1 vdd vss dawpa_stage1
 xstage2 r1 r2 r2 vrefl vcm vrefh t675 t525 fz2 h2 l2 ib2 vdd vss dawpa_stage
@@ -10,7 +11,7 @@ xstage4 r3 r4 r4 vrefl vcm vrefh t675 t525 fz4 h4 l4 ib4 vdd vss dawpa_stage
 xstage5 r4 r5 r5 vrefl vcm vrefh t675 t525 fz5 h5 l5 ib5 vdd vss dawpa_stage
 xstage6 r5 r6 r6 vrefl vcm vrefh t675 t525 fz6 h6 l6 ib6 vdd vss dawpa_stage
 xflash r6 t450 t600 t750 fzq q1 q2 q3 ibf vdd vss dawpa_flash
-xeoc soc rst_n busy eoc fz1 fz2 fz3 fz4 fz5 fz6 fzq vrefl vrefh ibe vdd vss dawpa_eoc
+xeoc soc rst_n busy eoc fz1 fz2 fz3 fz4 fz5 fz6 fzq vrefl_lad vrefh_lad ibe vdd vss dawpa_eoc
 
 * wiring inside the blocks that are not drawn, and between blocks
 .include dawpa_wires.sp

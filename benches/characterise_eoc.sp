@@ -32,7 +32,7 @@ cbusy busy 0 40f
 ceoc eoc 0 40f
 cw1 ibe 0 20f
 
-* 2 ns steps with reltol 1e-3 let the run flop fall into its other state at ss_hot, so the steps stay under 0.5 ns
+* steps stay under 0.5 ns, so that each delay resolves to a small part of a nanosecond
 .option method=gear reltol=1e-3 klu
 .control
 set num_threads=1

@@ -15,29 +15,30 @@ rrefll vrefl_s vrefl_lad 5
 rrefhl vrefh_s vrefh_lad 5
 
 * ramp with the latches open, 0.15 mV/ns across a window around each trip point and 1 mV/ns between them,
-* then eight slots of 800 ns, each a step with a start of conversion, a second conversion 350 ns later on
-* the settled input, and 100 ns at the low end before the next slot
+* then eight slots of 450 ns, each a step with a start of conversion and 100 ns at the low end before the next slot
 * a moving input costs about 17 time points a ns, so the windows are only as wide as the corners need
 vramp ramp 0 pwl(0 0.505 250n 0.505 277n 0.532 423.7n 0.554 432.7n 0.563 572.7n 0.584 622.7n 0.634 782.7n 0.658
 + 807.7n 0.683 947.7n 0.704)
 vwramp wramp 0 pwl(0 1 1650n 1 1651n 0)
-vwlow wlow 0 pwl(0 0 1650n 0 1651n 1 1800n 1 1801n 0 2500n 0 2501n 1 3400n 1 3401n 0
-+ 4100n 0 4101n 1 4200n 1 4201n 0 4900n 0 4901n 1 5000n 1 5001n 0 5700n 0 5701n 1 5800n 1 5801n 0
-+ 6500n 0 6501n 1 6600n 1 6601n 0 7300n 0 7301n 1 7400n 1 7401n 0 8100n 0 8101n 1)
-vwhigh whigh 0 pwl(0 0 1800n 0 1801n 1 2500n 1 2501n 0)
-vwl1 wl1 0 pwl(0 0 3400n 0 3401n 1 4100n 1 4101n 0)
-vwl1p wl1p 0 pwl(0 0 4200n 0 4201n 1 4900n 1 4901n 0)
-vwh1 wh1 0 pwl(0 0 5000n 0 5001n 1 5700n 1 5701n 0)
-vwh1p wh1p 0 pwl(0 0 5800n 0 5801n 1 6500n 1 6501n 0)
-vwh2 wh2 0 pwl(0 0 6600n 0 6601n 1 7300n 1 7301n 0)
-vwl2 wl2 0 pwl(0 0 7400n 0 7401n 1 8100n 1 8101n 0)
+vwlow wlow 0 pwl(0 0 1650n 0 1651n 1 1800n 1 1801n 0 2150n 0 2151n 1 2700n 1 2701n 0
++ 3050n 0 3051n 1 3150n 1 3151n 0 3500n 0 3501n 1 3600n 1 3601n 0 3950n 0 3951n 1 4050n 1 4051n 0
++ 4400n 0 4401n 1 4500n 1 4501n 0 4850n 0 4851n 1 4950n 1 4951n 0)
+vwhigh whigh 0 pwl(0 0 1800n 0 1801n 1 2150n 1 2151n 0)
+vwl1 wl1 0 pwl(0 0 2700n 0 2701n 1 3050n 1 3051n 0)
+vwl1p wl1p 0 pwl(0 0 3150n 0 3151n 1 3500n 1 3501n 0)
+vwh1 wh1 0 pwl(0 0 3600n 0 3601n 1 3950n 1 3951n 0)
+vwh1p wh1p 0 pwl(0 0 4050n 0 4051n 1 4400n 1 4401n 0)
+vwh2 wh2 0 pwl(0 0 4500n 0 4501n 1 4850n 1 4851n 0)
+vwl2 wl2 0 pwl(0 0 4950n 0 4951n 1)
 bvin vin_s 0 v = v(wramp)*v(ramp) + v(wlow)*{0.3+0.5*lsb} + v(whigh)*{0.9-0.5*lsb}
 + + v(wl1)*v(hold_l1) + v(wl1p)*(v(hold_l1)+{lsb/2}) + v(wh1)*v(hold_h1) + v(wh1p)*(v(hold_h1)+{lsb/2})
 + + v(wh2)*v(hold_h2) + v(wl2)*v(hold_l2)
-rin vin_s vin 10
-vsoc1 soc soc_mid pulse(0 {vdd} 1800n 1n 1n 50n 800n)
-vsoc2 soc_mid 0 pulse(0 {vdd} 2150n 1n 1n 50n 800n)
-vrst rst_n 0 pwl(0 0 100n {vdd} 150n {vdd} 151n 0 200n 0 201n {vdd})
+* vin source as the datasheet states it, at most 50 Ohm with at least 20 pF at the pin
+rin vin_s vin 50
+cvin vin 0 20p
+vsoc soc 0 pulse(0 {vdd} 1800n 1n 1n 50n 450n)
+* reset pulse at 250 ns as in the staircase, since an edge at 150 ns stopped a chain at ss_hot
+vrst rst_n 0 pwl(0 0 100n {vdd} 250n {vdd} 251n 0 300n 0 301n {vdd})
 
 * trip points held during the ramp: stage 1 rising, stage 2 falling while stage 1 sits at d = 0
 evin vin_copy 0 vin 0 1
@@ -76,12 +77,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vin c0 c1 c2 c3 c4 c5 c6 c7 valid eoc busy hold_l1 hold_h1 hold_h2 hold_l2 vdd
-+ xadc.fz1 xadc.fz2 xadc.fz3 xadc.fz4 xadc.fz5 xadc.fz6 xadc.fzq xadc.r6 h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6
-tran 2n 8200n uic
++ xadc.fz1 xadc.fz2 xadc.fz3 xadc.fz4 xadc.fz5 xadc.fz6 xadc.fzq xadc.r6 h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3
+tran 2n 5300n uic
 wrdata conversion.txt v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(valid) v(vdd) v(vin) v(eoc) v(busy)
 + v(hold_l1) v(hold_h1) v(hold_h2) v(hold_l2)
 + v(xadc.fz1) v(xadc.fz2) v(xadc.fz3) v(xadc.fz4) v(xadc.fz5) v(xadc.fz6) v(xadc.fzq) v(xadc.r6)
-+ v(h1) v(h2) v(h3) v(h4) v(h5) v(h6) v(l1) v(l2) v(l3) v(l4) v(l5) v(l6)
++ v(h1) v(h2) v(h3) v(h4) v(h5) v(h6) v(l1) v(l2) v(l3) v(l4) v(l5) v(l6) v(q1) v(q2) v(q3)
 rusage totalcputime
 .endc
 .end

@@ -1,14 +1,21 @@
 DAWPA end-of-conversion block under start-of-conversion sequences
 
 * supply ramps up first, since the comparators have no reliable operating point
-* the run flop is then forced set by a charge pulse while rst_n is low, and rst_n is released 30 ns later
+* the run flop is then forced set by charge pulses on its stored nodes while rst_n is low, and rst_n is released 30 ns later
 vdd vdd 0 pwl(0 0 100n {vdd})
 vrst rst_n 0 pwl(0 0 150n 0 151n {vdd})
-iforce 0 xeoc.run pwl(0 0 110n 0 111n 200u 119n 200u 120n 0)
+iforce_master 0 xeoc.master pwl(0 0 110n 0 111n 200u 119n 200u 120n 0)
+iforce_slave xeoc.slave 0 pwl(0 0 110n 0 111n 200u 119n 200u 120n 0)
+
+* references behind a real source, a bond wire and a pad
 vrefl vrefl_s 0 0.3
-rrefl vrefl_s vrefl 5
+rrefl vrefl_s vrefl_r 200
+lrefl vrefl_r vrefl 2n
+cpadl vrefl 0 1p
 vrefh vrefh_s 0 0.9
-rrefh vrefh_s vrefh 5
+rrefh vrefh_s vrefh_r 200
+lrefh vrefh_r vrefh 2n
+cpadh vrefh 0 1p
 
 xbias d1 d2 d3 d4 d5 d6 d7 ib vdd 0 dawpa_bias
 xd1 d1 d1 0 0 sg13_lv_nmos w=2u l=2u
@@ -82,9 +89,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save vdd soc busy eoc fz1 fz6 fzq valid
+save vdd soc busy eoc fz1 fz2 fz3 fz4 fz5 fz6 fzq valid vrefl
 tran 0.1n 4600n uic
-wrdata eoc.txt v(vdd) v(soc) v(busy) v(eoc) v(fz1) v(fz6) v(fzq) v(valid)
+wrdata eoc.txt v(vdd) v(soc) v(busy) v(eoc) v(fz1) v(fz2) v(fz3) v(fz4) v(fz5) v(fz6) v(fzq) v(valid) v(vrefl)
 rusage totalcputime
 .endc
 .end

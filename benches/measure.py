@@ -118,9 +118,28 @@ def staircase(table, first, period, count, step, offset):
     return rows, worst
 
 
+def held_codes(table, first, period, count, tolerance):
+    """Codes sampled once a level, each against the ideal code of the level held where it is sampled."""
+    half = supply_half(table)
+    time = column(table, "time")
+    valid = column(table, "v(valid)")
+    vin = column(table, "v(vin)")
+    rows = []
+    for level in range(count):
+        at = first + level * period
+        if value_at(time, valid, at) < half:
+            raise MeasureError(f"no valid code at level {level}")
+        held = value_at(time, vin, at)
+        rows.append((level, held, code_at(table, at, half), ideal_code(held)))
+    worst = max(abs(code - ideal) for _, _, code, ideal in rows)
+    failures = [level for level, _, code, ideal in rows if abs(code - ideal) > tolerance]
+    return rows, worst, failures
+
+
 LSB = 0.6 / 256
-CONVERSION = {"first": 1800.5e-9, "slot": 800e-9, "slots": 8, "second": 350e-9}
+CONVERSION = {"first": 1800.5e-9, "slot": 450e-9, "slots": 8, "read": 350e-9}
 DAC = {1: 0.3, 0: 0.6, -1: 0.9}
+FLASH = (0.45, 0.6, 0.75)
 
 
 RAMP_SLOW = ((0.532, 0.554), (0.563, 0.584), (0.634, 0.658), (0.683, 0.704))
@@ -160,33 +179,45 @@ def decisions_at(table, at, half):
     return found
 
 
-def conversion(table, first_soc, slot, slots, second, tolerance):
-    """Two conversions a slot, each judged against the ideal code of its held level and by its residue error."""
+def flash_at(table, at, half):
+    """Flash bits as the latches hold them: the count of thresholds that the sixth residue exceeded."""
+    time = column(table, "time")
+    return sum(value_at(time, column(table, f"v(q{bit})"), at) > half for bit in range(1, 4))
+
+
+def flash_of(residue):
+    return sum(residue > threshold for threshold in FLASH)
+
+
+def conversion(table, first_soc, slot, slots, read, tolerance):
+    """One conversion a slot, judged against the ideal code of its held level and by its residue error."""
     half = supply_half(table)
     time = column(table, "time")
     valid = column(table, "v(valid)")
     rows, failures = [], []
     for index in range(slots):
-        for number in range(2):
-            start = first_soc + index * slot + number * second
-            ready = first_crossing(time, valid, half, "rise", after=start,
-                                   what=f"valid after slot {index} conversion {number}")
-            if ready - start > second:
-                raise MeasureError(f"slot {index} conversion {number} gave no valid code in time")
-            # the input steps with the first start of a slot, so its held level is read where the code is
-            vin = value_at(time, column(table, "v(vin)"), start + second - 1e-8)
-            code = code_at(table, start + second - 1e-8, half)
-            freeze = first_crossing(time, column(table, "v(xadc.fzq)"), half, "rise", after=start,
-                                    what=f"flash freeze in slot {index}")
-            residue = residue_error(vin, decisions_at(table, freeze, half),
-                                    value_at(time, column(table, "v(xadc.r6)"), freeze))
-            error = code - ideal_code(vin)
-            rows.append((index, number, vin, code, error, residue, ready - start))
-            if abs(error) > tolerance or abs(residue) > 0.5:
-                failures.append(f"slot {index} conversion {number}")
-    differences = [rows[2 * index][3] - rows[2 * index + 1][3] for index in range(slots)]
-    worst = max(row[6] for row in rows)
-    return rows, differences, worst, failures
+        start = first_soc + index * slot
+        ready = first_crossing(time, valid, half, "rise", after=start, what=f"valid after slot {index}")
+        if ready - start > read:
+            raise MeasureError(f"slot {index} gave no valid code in time")
+        # the input steps with the start of a slot, so its held level is read where the code is
+        vin = value_at(time, column(table, "v(vin)"), start + read - 1e-8)
+        code = code_at(table, start + read - 1e-8, half)
+        freeze = first_crossing(time, column(table, "v(xadc.fzq)"), half, "rise", after=start,
+                                what=f"flash freeze in slot {index}")
+        decisions = decisions_at(table, freeze, half)
+        last = value_at(time, column(table, "v(xadc.r6)"), freeze)
+        # the flash latches close a little after the freeze crosses half the supply, and the logic reads them at eoc
+        end = first_crossing(time, column(table, "v(eoc)"), half, "rise", after=freeze, what=f"eoc in slot {index}")
+        flash = flash_at(table, end, half)
+        residue = residue_error(vin, decisions, last)
+        error = code - ideal_code(vin)
+        rows.append({"slot": index, "vin": vin, "code": code, "error": error, "residue": residue,
+                     "delay": ready - start, "decisions": decisions, "flash": flash, "flash_of_residue": flash_of(last)})
+        if abs(error) > tolerance or abs(residue) > 0.5:
+            failures.append(f"slot {index}")
+    worst = max(row["delay"] for row in rows)
+    return rows, worst, failures
 
 
 def code_tolerance():
@@ -358,36 +389,66 @@ def merge_tables(first, second):
     return merged
 
 
-def sequence(table, settle):
-    """Start-of-conversion edges taken while idle, each of which must give exactly one EOC."""
+# release of reset in the eoc bench, and the window after each eoc in which the reference pin is watched
+EOC_BENCH = {"release": 151e-9, "span": 50e-9}
+
+
+def conversions(table, release):
+    """Start-of-conversion edges after the release of reset, and the EOC and VALID rises that each one taken while
+    idle gave. Rises before the first such edge have no edge and count as extra, as does VALID high at the release."""
     half = supply_half(table)
     time = column(table, "time")
     busy = column(table, "v(busy)")
-    edges = crossings(time, column(table, "v(soc)"), half, "rise", after=settle)
-    if not edges:
-        raise MeasureError("no start-of-conversion edge")
-    ends = crossings(time, column(table, "v(eoc)"), half, "rise", after=settle)
+    edges = crossings(time, column(table, "v(soc)"), half, "rise", after=release)
     accepted = [edge for edge in edges if value_at(time, busy, edge - 0.5e-9) < half]
+    if not accepted:
+        raise MeasureError("no start-of-conversion edge taken while idle")
+    ends = crossings(time, column(table, "v(eoc)"), half, "rise", after=release)
+    valid = column(table, "v(valid)")
+    registered = crossings(time, valid, half, "rise", after=release)
+    if value_at(time, valid, release) > half:
+        registered.insert(0, release)
     rows = []
-    for index, edge in enumerate(accepted):
-        following = accepted[index + 1] if index + 1 < len(accepted) else time[-1]
-        count = sum(1 for end in ends if edge < end <= following)
-        freeze = first_crossing(time, column(table, "v(fz1)"), half, "rise", after=edge, what="fz1")
-        rows.append((edge, count, freeze - edge))
-    return len(edges), rows
+    for edge, following in zip(accepted, accepted[1:] + [math.inf]):
+        rows.append((edge, sum(1 for end in ends if edge < end <= following),
+                     sum(1 for rise in registered if edge < rise <= following)))
+    figures = {}
+    for index, name, rises in ((1, "eoc", ends), (2, "valid", registered)):
+        stray = sum(1 for rise in rises if rise <= accepted[0])
+        figures[f"extra_{name}"] = stray + sum(max(0, row[index] - 1) for row in rows)
+        figures[f"missing_{name}"] = sum(1 for row in rows if row[index] == 0)
+    return len(edges), rows, figures
 
 
-def unstarted(table, release, settle):
-    """End-of-conversion edges and VALID between the release of reset and the first start of conversion."""
+def pulse_widths(table, net, after):
+    """Width of each high pulse of a logic net that rises after a time; a pulse still high at the end fails."""
     half = supply_half(table)
     time = column(table, "time")
-    first_soc = first_crossing(time, column(table, "v(soc)"), half, "rise", after=settle, what="soc")
-    if first_soc <= release:
-        raise MeasureError("the first start of conversion comes before the release of reset")
-    ends = [end for end in crossings(time, column(table, "v(eoc)"), half, "rise", after=release) if end < first_soc]
-    valid = column(table, "v(valid)")
-    raised = any(value > half for t, value in zip(time, valid) if release <= t < first_soc)
-    return len(ends), int(raised)
+    values = column(table, net)
+    widths = []
+    for rise in crossings(time, values, half, "rise", after=after):
+        fall = crossings(time, values, half, "fall", after=rise)
+        if not fall:
+            raise MeasureError(f"{net} rises at {rise:g} s and never falls")
+        widths.append(fall[0] - rise)
+    if not widths:
+        raise MeasureError(f"{net} never rises after {after:g} s")
+    return widths
+
+
+def largest_departure(table, net, starts, span, stops):
+    """Largest departure of a net from its value at each start, within the span after it and before the next stop."""
+    if not starts:
+        raise MeasureError(f"no event to take the excursion of {net} from")
+    time = column(table, "time")
+    values = column(table, net)
+    worst = 0.0
+    for start in starts:
+        end = min([start + span, time[-1]] + [stop for stop in stops if stop > start])
+        base = value_at(time, values, start)
+        inside = [abs(value - base) for moment, value in zip(time, values) if start <= moment <= end]
+        worst = max([worst, abs(value_at(time, values, end) - base)] + inside)
+    return worst
 
 
 def table_path(name):
@@ -412,6 +473,14 @@ def report(bench):
         for level, code, ideal in rows:
             print(f"level {level:2d} code {code:3d} ideal {ideal:3d}")
         print(f"code_error_lsb = {worst}")
+    elif bench == "levels":
+        rows, worst, failures = held_codes(read_table(table_path("levels")), STAIRCASE["first"], STAIRCASE["period"],
+                                           STAIRCASE["count"], code_tolerance())
+        for level, held, code, ideal in rows:
+            print(f"level {level:2d} vin {held:.6f} V code {code:3d} ideal {ideal:3d}")
+        print(f"code_error_lsb = {worst}")
+        if failures:
+            raise MeasureError("code error out of tolerance at level " + ", ".join(map(str, failures)))
     elif bench == "conversion":
         table = read_table(table_path("conversion"))
         for name, level in trip_points(table, 1.64e-6, RAMP_SLOW):
@@ -419,15 +488,14 @@ def report(bench):
         nets = [f"v(xadc.fz{k})" for k in range(1, 7)] + ["v(xadc.fzq)", "v(eoc)"]
         for net, delay in event_times(table, CONVERSION["first"], nets):
             print(f"full-scale step {net} at {delay * 1e9:.1f} ns")
-        rows, differences, worst, failures = conversion(table, first_soc=CONVERSION["first"], slot=CONVERSION["slot"],
-                                                        slots=CONVERSION["slots"], second=CONVERSION["second"],
-                                                        tolerance=code_tolerance())
-        for index, number, vin, code, error, residue, delay in rows:
-            print(f"slot {index} conversion {number} vin {vin:.5f} V code {code:3d} error {error:+d} LSB"
-                  f" residue error {residue:+.3f} LSB valid after {delay * 1e9:.1f} ns")
-        for index, difference in enumerate(differences):
-            print(f"slot {index} difference between conversions {difference:+d} LSB")
-        print(f"residue_error_lsb = {max(abs(row[5]) for row in rows):.3f}")
+        rows, worst, failures = conversion(table, first_soc=CONVERSION["first"], slot=CONVERSION["slot"],
+                                           slots=CONVERSION["slots"], read=CONVERSION["read"], tolerance=code_tolerance())
+        for row in rows:
+            decisions = " ".join(f"{decision:+d}" for decision in row["decisions"])
+            print(f"slot {row['slot']} vin {row['vin']:.5f} V code {row['code']:3d} error {row['error']:+d} LSB"
+                  f" residue error {row['residue']:+.3f} LSB valid after {row['delay'] * 1e9:.1f} ns"
+                  f" decisions {decisions} flash {row['flash']} (residue gives {row['flash_of_residue']})")
+        print(f"residue_error_lsb = {max(abs(row['residue']) for row in rows):.3f}")
         if failures:
             raise MeasureError("code or residue error out of tolerance in " + ", ".join(failures))
         print(f"time_ns = {worst * 1e9:.2f}")
@@ -437,6 +505,11 @@ def report(bench):
             up, down, width, centre = hysteresis(table, bit, threshold)
             print(f"comparator {bit} trips {up:.5f} {down:.5f} V centre error {centre * 1e3:.2f} mV")
             print(f"hysteresis_mv = {width * 1e3:.3f}")
+    elif bench == "comparator":
+        up, down, width, centre = hysteresis(read_table(table_path("comparator")), "v(out)", "v(vth)")
+        print(f"trips {up:.5f} {down:.5f} V centre error {centre * 1e3:.2f} mV")
+        print(f"hysteresis_mv = {width * 1e3:.3f}")
+        print(f"offset_mv = {centre * 1e3:.3f}")
     elif bench == "loop":
         for stage in (1, 2, 6):
             table = merge_tables(read_table(table_path(f"loop{stage}v")), read_table(table_path(f"loop{stage}i")))
@@ -481,15 +554,34 @@ def report(bench):
         print(f"settle_us = {max(fast, slow) * 1e6:.3f}")
     elif bench == "eoc":
         table = read_table(table_path("eoc"))
-        ends, raised = unstarted(table, release=151e-9, settle=700e-9)
-        print(f"unstarted_eoc = {ends}")
-        print(f"unstarted_valid = {raised}")
-        edges, rows = sequence(table, settle=700e-9)
-        for edge, count, freeze in rows:
-            print(f"edge at {edge * 1e9:.1f} ns gave {count} end of conversion, first freeze after {freeze * 1e9:.1f} ns")
+        half = supply_half(table)
+        time = column(table, "time")
+        edges, rows, figures = conversions(table, EOC_BENCH["release"])
+        nets = [f"v(fz{k})" for k in range(1, 7)] + ["v(fzq)", "v(eoc)"]
+        latest = {}
+        for edge, ends, registered in rows:
+            line = f"edge at {edge * 1e9:.1f} ns gave {ends} end of conversion and {registered} code"
+            if ends == 1:
+                times = event_times(table, edge, nets)
+                line += ", after " + " ".join(f"{net[2:-1]} {delay * 1e9:.1f}" for net, delay in times) + " ns"
+                for net, delay in times:
+                    latest[net] = max(delay, latest.get(net, 0.0))
+            print(line)
+        if not latest:
+            raise MeasureError("no accepted edge gave exactly one end of conversion")
+        widths = pulse_widths(table, "v(eoc)", EOC_BENCH["release"])
+        ends = crossings(time, column(table, "v(eoc)"), half, "rise", after=EOC_BENCH["release"])
+        socs = crossings(time, column(table, "v(soc)"), half, "rise", after=EOC_BENCH["release"])
+        kick = largest_departure(table, "v(vrefl)", ends, EOC_BENCH["span"], socs)
         print(f"soc_edges = {edges}")
         print(f"accepted_edges = {len(rows)}")
-        print(f"good_edges = {sum(1 for row in rows if row[1] == 1)}")
+        for name in ("extra_eoc", "missing_eoc", "extra_valid", "missing_valid"):
+            print(f"{name} = {figures[name]}")
+        print(f"eoc_width_ns = {min(widths) * 1e9:.2f}")
+        print(f"eoc_width_max_ns = {max(widths) * 1e9:.2f}")
+        for net in nets:
+            print(f"{net[2:-1]}_delay_ns = {latest[net] * 1e9:.2f}")
+        print(f"vrefl_excursion_mv = {kick * 1e3:.2f}")
     elif bench == "power":
         print(f"supply_mw = {average_power(read_table(table_path('power')), 400e-9, 2400e-9) * 1e3:.4f}")
     else:

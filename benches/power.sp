@@ -13,9 +13,12 @@ rrefh vrefh_s vrefh 5
 rrefll vrefl_s vrefl_lad 5
 rrefhl vrefh_s vrefh_lad 5
 vin vin_s 0 pwl(0 0.36 900n 0.36 901n 0.52 1400n 0.52 1401n 0.68 1900n 0.68 1901n 0.84)
-rin vin_s vin 10
+* vin source as the datasheet states it, at most 50 Ohm with at least 20 pF at the pin
+rin vin_s vin 50
+cvin vin 0 20p
 vsoc soc 0 pulse(0 {vdd} 410n 1n 1n 50n 500n)
-vrst rst_n 0 pwl(0 0 100n {vdd} 150n {vdd} 151n 0 200n 0 201n {vdd})
+* reset pulse at 250 ns as in the staircase, since an edge at 150 ns stopped a chain at ss_hot
+vrst rst_n 0 pwl(0 0 100n {vdd} 250n {vdd} 251n 0 300n 0 301n {vdd})
 
 xadc vin vrefl vcm vrefh vrefl_lad vrefh_lad soc rst_n busy eoc h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3 vdd 0 dawpa_adc
 cbusy busy 0 20f

@@ -27,7 +27,9 @@ vin vin_s 0 pwl(
 + 4800n {0.3+158.5*lsb} 4801n {0.3+173.5*lsb} 5200n {0.3+173.5*lsb} 5201n {0.3+188.5*lsb}
 + 5600n {0.3+188.5*lsb} 5601n {0.3+203.5*lsb} 6000n {0.3+203.5*lsb} 6001n {0.3+218.5*lsb}
 + 6400n {0.3+218.5*lsb} 6401n {0.3+233.5*lsb} )
-rin vin_s vin 10
+* vin source as the datasheet states it, at most 50 Ohm with at least 20 pF at the pin
+rin vin_s vin 50
+cvin vin 0 20p
 
 * start of conversion 10 ns after each step, reset pulse at the start
 * pulse the reset at 250 ns, since an edge at 150 ns stopped the chain at ss_hot with timestep too small,

@@ -12,7 +12,9 @@ rrefh vrefh_s vrefh 5
 * d = -1 is frozen at 0.5 V, the input moves to 0.55 V, and the release at 600 ns flips stage 1 to d = 0,
 * a 300 mV step from 0.4 to 0.7 V at its output
 vin vin_s 0 pwl(0 0.5 320n 0.5 340n 0.55)
-rin vin_s vin 10
+* vin source as the datasheet states it, at most 50 Ohm with at least 20 pF at the pin
+rin vin_s vin 50
+cvin vin 0 20p
 vfz fz1 0 pwl(0 0 300n 0 301n {vdd} 600n {vdd} 601n 0)
 vfzload fz 0 0
 

@@ -13,6 +13,9 @@ xstage6 r5 r6 r6 vrefl vcm vrefh t675 t525 fz6 h6 l6 ib6 vdd vss dawpa_stage
 xflash r6 t450 t600 t750 fzq q1 q2 q3 ibf vdd vss dawpa_flash
 xeoc soc rst_n busy eoc fz1 fz2 fz3 fz4 fz5 fz6 fzq vrefl_lad vrefh_lad ibe vdd vss dawpa_eoc
 
+* decoupling of the dac references beside the muxes
+xdecap vrefl vcm vrefh vss dawpa_decap
+
 * wiring inside the blocks that are not drawn, and between blocks
 .include dawpa_wires.sp
 cw1 r1 vss 20f

@@ -1,17 +1,17 @@
-.subckt dawpa_comparator inp inn out vbn vdd vss
+.subckt dawpa_comparator inp inn out vbn vdd vss pair_width=24u pair_fingers=6 cross_width=4.5u cross_fingers=15
 
 * tail
 xm1 tail vbn vss vss sg13_lv_nmos w=2.4u l=2u                       ; 12 uA, 1.2 times the bias diode
 
 * input pair
-xm2 left inp tail vss sg13_lv_nmos w=12u l=1u ng=3                  ; wide for low vgs, leaves the tail 0.1 V at 0.45 V and ss_cold
-xm3 right inn tail vss sg13_lv_nmos w=12u l=1u ng=3                 ; wide for low vgs, leaves the tail 0.1 V at 0.45 V and ss_cold
+xm2 left inp tail vss sg13_lv_nmos w={pair_width} l=1u ng={pair_fingers} ; deep weak inversion, so hysteresis follows temperature with less spread
+xm3 right inn tail vss sg13_lv_nmos w={pair_width} l=1u ng={pair_fingers} ; deep weak inversion, so hysteresis follows temperature with less spread
 
 * hysteresis load
 xm4 left left vdd vdd sg13_lv_pmos w=2.4u l=0.35u ng=8              ; low vsg keeps the pair saturated at 0.75 V
 xm5 right right vdd vdd sg13_lv_pmos w=2.4u l=0.35u ng=8            ; low vsg keeps the pair saturated at 0.75 V
-xm6 left right vdd vdd sg13_lv_pmos w=4.2u l=0.35u ng=14            ; 14 to 8 fingers sets the hysteresis
-xm7 right left vdd vdd sg13_lv_pmos w=4.2u l=0.35u ng=14            ; 14 to 8 fingers sets the hysteresis
+xm6 left right vdd vdd sg13_lv_pmos w={cross_width} l=0.35u ng={cross_fingers} ; 15 to 8 fingers centres the hysteresis in its window
+xm7 right left vdd vdd sg13_lv_pmos w={cross_width} l=0.35u ng={cross_fingers} ; 15 to 8 fingers centres the hysteresis in its window
 
 * swing clamp
 * the clamp holds the off side of the load about 0.3 V below vdd, so a decision does not wait for that node to slew

@@ -7,15 +7,19 @@ xmref ib ib vss vss sg13_lv_nmos w=2u l=2u                           ; reference
 * The ramp starts a fifth of the span above vrefl, set by the resistor ratio, so that
 * seven freezes and eoc fit between 0.45 and 0.75 V on one exponential. The comparator
 * inputs see 11 kOhm, so their node gets its own reset switch.
+* Return the ramp capacitor to vrefl rather than vss, so that the reset shorts it across itself and its charge
+* circulates through the switch, not through the reference pin. The comparator inputs empty into the capacitor,
+* and their charge reaches vrefl through the narrower reset switch over about a nanosecond. The trajectory and
+* taps stay as they were.
 xrtop1 vrefh top1 vss rppd w=2u l=99.5u                              ; five equal units set tau with the mim, 28 ns a stage
 xrtop2 top1 top2 vss rppd w=2u l=99.5u                               ; unit
 xrtop3 top2 top3 vss rppd w=2u l=99.5u                               ; unit
 xrtop4 top3 ramp vss rppd w=2u l=99.5u                               ; unit
 xrstart ramp charge vss rppd w=2u l=99.5u                            ; one unit of five lifts the start
-xcramp charge vss cap_cmim w=40u l=40u                               ; 2.4 pF, large against kickback and injection
+xcramp charge vrefl cap_cmim w=40u l=40u                             ; 2.4 pF, large against kickback and injection
 xcspeed ramp charge cap_cmim w=18u l=18u                             ; 0.5 pF, cuts comparator kickback and lag
-xmreset charge resetg vrefl vss sg13_lv_nmos w=20u l=0.13u ng=10     ; resets 2.4 pF within 5 ns at ss_cold
-xmclamp ramp resetg vrefl vss sg13_lv_nmos w=8u l=0.13u ng=4         ; resets 0.4 pF of comparator inputs in 2 ns
+xmreset charge resetg vrefl vss sg13_lv_nmos w=8u l=0.13u ng=4       ; returns the inputs' charge over 1 ns, keeps the start
+xmclamp ramp resetg charge vss sg13_lv_nmos w=8u l=0.13u ng=4        ; empties 0.4 pF of comparator inputs in 2 ns
 
 * threshold divider
 xrdiv0 vrefl tap1 vss rppd w=2u l=128.05u                            ; sets the fz1 trip
@@ -29,16 +33,17 @@ xrdiv7 tap7 tap8 vss rppd w=2u l=16.13u                              ; sets the 
 xrdiv8 tap8 vrefh vss rppd w=2u l=119.78u                            ; 60 kOhm string, 10 uA
 
 * comparators
-xcmp1 ramp tap1 cmp1 ib vdd vss dawpa_comparator
-xcmp2 ramp tap2 cmp2 ib vdd vss dawpa_comparator
-xcmp3 ramp tap3 cmp3 ib vdd vss dawpa_comparator
-xcmp4 ramp tap4 cmp4 ib vdd vss dawpa_comparator
-xcmp5 ramp tap5 cmp5 ib vdd vss dawpa_comparator
-xcmp6 ramp tap6 cmp6 ib vdd vss dawpa_comparator
-xcmpq ramp tap7 cmpq ib vdd vss dawpa_comparator
-xcmpe ramp tap8 cmpe ib vdd vss dawpa_comparator
+* keep the first pair and ratio here, since a wider pair loads the ramp node and moves every freeze 15 ns later
+xcmp1 ramp tap1 cmp1 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14
+xcmp2 ramp tap2 cmp2 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14
+xcmp3 ramp tap3 cmp3 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14
+xcmp4 ramp tap4 cmp4 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14
+xcmp5 ramp tap5 cmp5 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14
+xcmp6 ramp tap6 cmp6 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14
+xcmpq ramp tap7 cmpq ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14
+xcmpe ramp tap8 cmpe ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14
 
-* freeze and eoc drivers
+* freeze drivers
 xmfb1n fzb1 cmp1 vss vss sg13_lv_nmos w=0.5u l=0.13u                 ; small load on the comparator
 xmfb1p fzb1 cmp1 vdd vdd sg13_lv_pmos w=1u l=0.13u                   ; small load on the comparator
 xmfz1n fz1 fzb1 vss vss sg13_lv_nmos w=1u l=0.13u                    ; 40 fF of latch enables
@@ -67,10 +72,6 @@ xmfbqn fzbq cmpq vss vss sg13_lv_nmos w=0.5u l=0.13u                 ; small loa
 xmfbqp fzbq cmpq vdd vdd sg13_lv_pmos w=1u l=0.13u                   ; small load on the comparator
 xmfzqn fzq fzbq vss vss sg13_lv_nmos w=1u l=0.13u                    ; 40 fF of latch enables
 xmfzqp fzq fzbq vdd vdd sg13_lv_pmos w=2u l=0.13u                    ; 40 fF of latch enables
-xmeobn eocb cmpe vss vss sg13_lv_nmos w=0.5u l=0.13u                 ; small load on the comparator
-xmeobp eocb cmpe vdd vdd sg13_lv_pmos w=1u l=0.13u                   ; small load on the comparator
-xmeocn eoc eocb vss vss sg13_lv_nmos w=1u l=0.13u                    ; bridge, flop reset and busy gates
-xmeocp eoc eocb vdd vdd sg13_lv_pmos w=2u l=0.13u                    ; bridge, flop reset and busy gates
 cw1 cmp1 vss 5f
 cw2 cmp2 vss 5f
 cw3 cmp3 vss 5f
@@ -86,7 +87,6 @@ cwb4 fzb4 vss 5f
 cwb5 fzb5 vss 5f
 cwb6 fzb6 vss 5f
 cwbq fzbq vss 5f
-cweb eocb vss 5f
 
 * soc clock buffer
 xmsbn socb soc vss vss sg13_lv_nmos w=0.5u l=0.13u                   ; minimum, drives four tg gates
@@ -103,21 +103,24 @@ xmrsp reset rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u                  ; minimum
 cwrs reset vss 5f
 
 * run flop, master open while soc is low
-* eoc clears both latches, so soc held high cannot set run again after the reset
+* eoc and rst_n clear both latches, and eoc also writes the stored nodes directly, so the flop is cleared
+* before the eoc latch may clear, whatever soc does meanwhile
 xmt1n d socb master vss sg13_lv_nmos w=0.5u l=0.13u                  ; minimum tg
 xmt1p d clk master vdd sg13_lv_pmos w=0.5u l=0.13u                   ; minimum tg
-xmm2n1 masterb master mstack vss sg13_lv_nmos w=0.75u l=0.13u        ; nand3 with eocb and rst_n, three in series
-xmm2n2 mstack eocb mreset vss sg13_lv_nmos w=0.75u l=0.13u           ; nand3 with eocb and rst_n, three in series
-xmm2n3 mreset rst_n vss vss sg13_lv_nmos w=0.75u l=0.13u             ; nand3 with eocb and rst_n, three in series
+xmm2n1 masterb master mstack vss sg13_lv_nmos w=0.75u l=0.13u        ; nand3 with eocn and rst_n, three in series
+xmm2n2 mstack eocn mreset vss sg13_lv_nmos w=0.75u l=0.13u           ; nand3 with eocn and rst_n, three in series
+xmm2n3 mreset rst_n vss vss sg13_lv_nmos w=0.75u l=0.13u             ; nand3 with eocn and rst_n, three in series
 xmm2p1 masterb master vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; minimum nand
-xmm2p2 masterb eocb vdd vdd sg13_lv_pmos w=0.5u l=0.13u              ; minimum nand
+xmm2p2 masterb eocn vdd vdd sg13_lv_pmos w=0.5u l=0.13u              ; minimum nand
 xmm2p3 masterb rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u             ; minimum nand
-xmmfn masterf masterb vss vss sg13_lv_nmos w=0.3u l=0.13u            ; weak keeper
-xmmfp masterf masterb vdd vdd sg13_lv_pmos w=0.3u l=0.13u            ; weak keeper
-xmt2n masterf clk master vss sg13_lv_nmos w=0.3u l=0.13u             ; keeper tg
-xmt2p masterf socb master vdd sg13_lv_pmos w=0.3u l=0.13u            ; keeper tg
+xmmfn masterf masterb vss vss sg13_lv_nmos w=0.5u l=0.13u            ; keeper as strong as the input tg
+xmmfp masterf masterb vdd vdd sg13_lv_pmos w=1u l=0.13u              ; keeper as strong as the input tg
+xmt2n masterf clk master vss sg13_lv_nmos w=0.5u l=0.13u             ; keeper tg, off while the input tg is on
+xmt2p masterf socb master vdd sg13_lv_pmos w=0.5u l=0.13u            ; keeper tg, off while the input tg is on
+xmmc master eoc vss vss sg13_lv_nmos w=0.5u l=0.13u                  ; clears master directly, d is low meanwhile
 cwm master vss 5f
 cwmb masterb vss 5f
+cwmf masterf vss 5f
 
 * run flop, slave open while soc is high
 xmt3n masterb clk slave vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum tg
@@ -128,21 +131,72 @@ xms2n3 run reset vss vss sg13_lv_nmos w=0.5u l=0.13u                 ; minimum n
 xms2p1 run slave sstack vdd sg13_lv_pmos w=1.5u l=0.13u              ; nor3 with eoc and reset, three in series
 xms2p2 sstack eoc sreset vdd sg13_lv_pmos w=1.5u l=0.13u             ; nor3 with eoc and reset, three in series
 xms2p3 sreset reset vdd vdd sg13_lv_pmos w=1.5u l=0.13u              ; nor3 with eoc and reset, three in series
-xmsfn slavef run vss vss sg13_lv_nmos w=0.3u l=0.13u                 ; weak keeper
-xmsfp slavef run vdd vdd sg13_lv_pmos w=0.3u l=0.13u                 ; weak keeper
-xmt4n slavef socb slave vss sg13_lv_nmos w=0.3u l=0.13u              ; keeper tg
-xmt4p slavef clk slave vdd sg13_lv_pmos w=0.3u l=0.13u               ; keeper tg
+xmsfn slavef run vss vss sg13_lv_nmos w=0.5u l=0.13u                 ; keeper as strong as the input tg
+xmsfp slavef run vdd vdd sg13_lv_pmos w=1u l=0.13u                   ; keeper as strong as the input tg
+xmt4n slavef socb slave vss sg13_lv_nmos w=0.5u l=0.13u              ; keeper tg, off while the input tg is on
+xmt4p slavef clk slave vdd sg13_lv_pmos w=0.5u l=0.13u               ; keeper tg, off while the input tg is on
+xmsc slave eocn vdd vdd sg13_lv_pmos w=1u l=0.13u                    ; clears slave directly, masterb is high meanwhile
 cws slave vss 5f
 cwr run vss 5f
+cwsf slavef vss 5f
 
-* reset switch driver
+* flop reads cleared
+xmmrn mastern master vss vss sg13_lv_nmos w=0.5u l=0.13u             ; minimum, reads the stored node
+xmmrp mastern master vdd vdd sg13_lv_pmos w=1u l=0.13u               ; minimum, reads the stored node
+cwmr mastern vss 5f
+
+* eoc latch
+* The eoc comparator sets it, and it clears once the delay has run, master reads low and slave reads high.
+* Setting wins over clearing and rst_n over both, so eoc holds until the reset has brought the comparator down.
+xmen1 eocn rst_n estack vss sg13_lv_nmos w=2u l=0.13u                ; in series with set and with hold
+xmen2 estack cmpe vss vss sg13_lv_nmos w=2u l=0.13u                  ; set
+xmen3 estack eoc ehold vss sg13_lv_nmos w=2u l=0.13u                 ; hold, three in series
+xmen4 ehold clearb vss vss sg13_lv_nmos w=2u l=0.13u                 ; hold, three in series
+xmep1 eocn rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u                   ; rst_n clears
+xmep2 eocn cmpe eclear vdd sg13_lv_pmos w=2u l=0.13u                 ; clear, two in series
+xmep3 eclear eoc vdd vdd sg13_lv_pmos w=2u l=0.13u                   ; clear, two in series
+xmep4 eclear clearb vdd vdd sg13_lv_pmos w=2u l=0.13u                ; clear, two in series
+xmeocn eoc eocn vss vss sg13_lv_nmos w=1u l=0.13u                    ; bridge, flop clears, delay and busy gates
+xmeocp eoc eocn vdd vdd sg13_lv_pmos w=2u l=0.13u                    ; bridge, flop clears, delay and busy gates
+cwen eocn vss 5f
+
+* eoc width
+* eoc charges an rppd and mim delay from vdd, and an inverter reads it, so the delay is RC times a fraction
+* set by the inverter's trip, at least 10 ns at ff_cold. eocn empties the delay at once when eoc falls.
+xrdelay eoc delay vss rppd w=1u l=100u                               ; 27 kOhm
+xcdelay delay vss cap_cmim w=25u l=25u                               ; 0.94 pF, 25 ns with the rppd
+xmdr delay eocn vss vss sg13_lv_nmos w=1u l=0.13u                    ; empties 0.94 pF in 1 ns
+xmddn delayb delay vss vss sg13_lv_nmos w=0.5u l=0.13u               ; minimum
+xmddp delayb delay vdd vdd sg13_lv_pmos w=1u l=0.13u                 ; minimum
+xmdon done delayb vss vss sg13_lv_nmos w=0.5u l=0.13u                ; minimum
+xmdop done delayb vdd vdd sg13_lv_pmos w=1u l=0.13u                  ; minimum
+xmcn1 clearb done cstack1 vss sg13_lv_nmos w=1u l=0.13u              ; nand3, three in series
+xmcn2 cstack1 mastern cstack2 vss sg13_lv_nmos w=1u l=0.13u          ; nand3, three in series
+xmcn3 cstack2 slave vss vss sg13_lv_nmos w=1u l=0.13u                ; nand3, three in series
+xmcp1 clearb done vdd vdd sg13_lv_pmos w=0.5u l=0.13u                ; minimum nand3
+xmcp2 clearb mastern vdd vdd sg13_lv_pmos w=0.5u l=0.13u             ; minimum nand3
+xmcp3 clearb slave vdd vdd sg13_lv_pmos w=0.5u l=0.13u               ; minimum nand3
+cwdb delayb vss 5f
+cwdo done vss 5f
+cwcb clearb vss 5f
+
+* reset switch driver, on while idle, off while running and while eoc waits for the delay
+* The ramp resets only once the delay has run, so the eoc comparator stays high for at least 10 ns after
+* it sets the latch, and no race between the latch and the reset decides the outcome.
 xmrbn runb run vss vss sg13_lv_nmos w=0.5u l=0.13u                   ; minimum
 xmrbp runb run vdd vdd sg13_lv_pmos w=1u l=0.13u                     ; minimum
-xmrdn rund runb vss vss sg13_lv_nmos w=1u l=0.13u                    ; taper x3
-xmrdp rund runb vdd vdd sg13_lv_pmos w=2u l=0.13u                    ; taper x3
-xmrgn resetg rund vss vss sg13_lv_nmos w=3u l=0.13u                  ; taper x3 into 50 fF of switch gates
-xmrgp resetg rund vdd vdd sg13_lv_pmos w=6u l=0.13u                  ; taper x3 into 50 fF of switch gates
+xmrqn1 resetq run vss vss sg13_lv_nmos w=1u l=0.13u                  ; aoi, run
+xmrqn2 resetq eoc rqstack vss sg13_lv_nmos w=1u l=0.13u              ; aoi, eoc and delayb in series
+xmrqn3 rqstack delayb vss vss sg13_lv_nmos w=1u l=0.13u              ; aoi, eoc and delayb in series
+xmrqp1 resetq run rqpull vdd sg13_lv_pmos w=2u l=0.13u               ; aoi, two in series
+xmrqp2 rqpull eoc vdd vdd sg13_lv_pmos w=2u l=0.13u                  ; aoi, two in series
+xmrqp3 rqpull delayb vdd vdd sg13_lv_pmos w=2u l=0.13u               ; aoi, two in series
+xmrdn rund resetq vss vss sg13_lv_nmos w=1u l=0.13u                  ; taper x3
+xmrdp rund resetq vdd vdd sg13_lv_pmos w=2u l=0.13u                  ; taper x3
+xmrgn resetg rund vss vss sg13_lv_nmos w=3u l=0.13u                  ; taper x3 into 30 fF of switch gates
+xmrgp resetg rund vdd vdd sg13_lv_pmos w=6u l=0.13u                  ; taper x3 into 30 fF of switch gates
 cwrb runb vss 5f
+cwrq resetq vss 5f
 cwrd rund vss 5f
 cwrg resetg vss 5f
 

@@ -98,6 +98,46 @@ def test_staircase_without_valid_fails(tmp_path):
         measure.staircase(table, 580e-9, 500e-9, 16, 15, 8)
 
 
+# codes against the held level
+
+def held_table(tmp_path, levels, codes, valid=1):
+    names = DIGITAL + ["v(vin)"]
+    times = [step * 10e-9 for step in range(0, len(levels) * 50 + 10)]
+    events = [(index * 500e-9 + 300e-9, code, valid) for index, code in enumerate(codes)]
+    rows = digital_rows(times, events)
+    for row, time in zip(rows, times):
+        row.append(levels[min(len(levels) - 1, int(time // 500e-9))])
+    return measure.read_table(write_table(tmp_path / "l.txt", names, rows))
+
+
+def test_held_codes_against_their_own_level(tmp_path):
+    levels = [0.3 + 10.5 * LSB, 0.3 + 200.2 * LSB]
+    rows, worst, failures = measure.held_codes(held_table(tmp_path, levels, [10, 200]), 480e-9, 500e-9, 2, 1)
+    assert [row[3] for row in rows] == [10, 200]
+    assert rows[0][1] == pytest.approx(levels[0])
+    assert worst == 0 and failures == []
+
+
+@pytest.mark.parametrize("codes", [[12, 199], [11, 198]])
+def test_held_codes_worst_and_failures_in_both_orders(tmp_path, codes):
+    levels = [0.3 + 10.5 * LSB, 0.3 + 200.2 * LSB]
+    rows, worst, failures = measure.held_codes(held_table(tmp_path, levels, codes), 480e-9, 500e-9, 2, 1)
+    assert worst == 2
+    assert failures == [0] if codes[0] == 12 else failures == [1]
+
+
+def test_held_codes_without_valid_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.held_codes(held_table(tmp_path, [0.4, 0.5], [43, 85], valid=0), 480e-9, 500e-9, 2, 1)
+
+
+def test_held_codes_without_input_fail(tmp_path):
+    table = held_table(tmp_path, [0.4, 0.5], [43, 85])
+    del table["v(vin)"]
+    with pytest.raises(measure.MeasureError):
+        measure.held_codes(table, 480e-9, 500e-9, 2, 1)
+
+
 # conversion
 
 LSB = 0.6 / 256
@@ -112,10 +152,12 @@ def ideal_decisions(vin):
     return decisions, residue
 
 
-def conversion_table(tmp_path, conversions, vdd=1.2):
+def conversion_table(tmp_path, conversions, vdd=1.2, flash_error=0):
     """Each conversion (vin, delay, code, residue error in LSB) starts 400 ns after the one before."""
-    names = (["time", "v(vdd)", "v(vin)"] + [f"v(c{bit})" for bit in range(8)] + ["v(valid)", "v(xadc.fzq)", "v(xadc.r6)"]
-             + [f"v(h{stage})" for stage in range(1, 7)] + [f"v(l{stage})" for stage in range(1, 7)])
+    names = (["time", "v(vdd)", "v(vin)"] + [f"v(c{bit})" for bit in range(8)]
+             + ["v(valid)", "v(eoc)", "v(xadc.fzq)", "v(xadc.r6)"]
+             + [f"v(h{stage})" for stage in range(1, 7)] + [f"v(l{stage})" for stage in range(1, 7)]
+             + [f"v(q{bit})" for bit in range(1, 4)])
     rows = []
     for step in range(1000 + 400 * len(conversions)):
         time = step * 1e-9
@@ -125,10 +167,13 @@ def conversion_table(tmp_path, conversions, vdd=1.2):
         previous = conversions[index - 1][2] if index else 0
         shown = code if time >= start + delay else previous
         decisions, residue = ideal_decisions(vin)
-        frozen = time >= start + 220e-9
+        flash = min(3, max(0, sum(residue > level for level in (0.45, 0.6, 0.75)) + flash_error))
+        frozen = start + 220e-9 <= time < start + 240e-9
         rows.append([time, vdd, vin] + [vdd * ((shown >> bit) & 1) for bit in range(8)]
-                    + [vdd * (time >= start + delay), vdd * frozen, residue + error * 64 * LSB]
-                    + [vdd * (d == 1) for d in decisions] + [vdd * (d >= 0) for d in decisions])
+                    + [vdd * (time >= start + delay), vdd * (start + 230e-9 <= time < start + 235e-9),
+                       vdd * frozen, residue + error * 64 * LSB]
+                    + [vdd * (d == 1) for d in decisions] + [vdd * (d >= 0) for d in decisions]
+                    + [vdd * (flash > bit) for bit in range(3)])
     return measure.read_table(write_table(tmp_path / "c.txt", names, rows))
 
 
@@ -159,12 +204,12 @@ def test_trip_point_missing_fails(tmp_path):
 
 def test_conversion_reads_the_held_level_after_a_step(tmp_path):
     vin = 0.3 + 200.5 * LSB
-    table = conversion_table(tmp_path, [(vin, 250e-9, 200, 0), (vin, 250e-9, 200, 0)])
+    table = conversion_table(tmp_path, [(vin, 250e-9, 200, 0)])
     time = table["time"]
     table["v(vin)"] = [0.3 if t < 1e-6 + 1e-9 else vin for t in time]
-    rows, _, _, failures = measure.conversion(table, 1e-6, 800e-9, 1, 400e-9, 1)
+    rows, _, failures = measure.conversion(table, 1e-6, 400e-9, 1, 350e-9, 1)
     assert failures == []
-    assert rows[0][2] == pytest.approx(vin)
+    assert rows[0]["vin"] == pytest.approx(vin)
 
 
 def test_ideal_code_known():
@@ -181,48 +226,72 @@ def test_residue_error_sign_and_scale(error):
 def test_conversion_takes_longest(tmp_path, delays):
     vin = 0.3 + 77.5 * LSB
     table = conversion_table(tmp_path, [(vin, delays[0], 77, 0), (vin, delays[1], 77, 0)])
-    rows, differences, worst, failures = measure.conversion(table, 1e-6, 800e-9, 1, 400e-9, 1)
+    rows, worst, failures = measure.conversion(table, 1e-6, 400e-9, 2, 350e-9, 1)
     assert worst == pytest.approx(250e-9, abs=2e-9)
-    assert failures == [] and differences == [0]
+    assert failures == []
 
 
 def test_conversion_accepts_a_code_edge(tmp_path):
     vin = 0.3 + 103.98 * LSB
     table = conversion_table(tmp_path, [(vin, 250e-9, 104, 0.2), (vin, 250e-9, 103, 0)])
-    rows, differences, worst, failures = measure.conversion(table, 1e-6, 800e-9, 1, 400e-9, 1)
+    rows, _, failures = measure.conversion(table, 1e-6, 400e-9, 2, 350e-9, 1)
     assert failures == []
-    assert differences == [1]
-    assert [row[4] for row in rows] == [1, 0]
+    assert [row["error"] for row in rows] == [1, 0]
+
+
+def test_conversion_prints_decisions_and_flash(tmp_path):
+    vin = 0.3 + 150.5 * LSB
+    decisions, residue = ideal_decisions(vin)
+    table = conversion_table(tmp_path, [(vin, 250e-9, 150, 0)])
+    row = measure.conversion(table, 1e-6, 400e-9, 1, 350e-9, 1)[0][0]
+    assert row["decisions"] == decisions
+    assert row["flash"] == row["flash_of_residue"] == sum(residue > level for level in (0.45, 0.6, 0.75))
+
+
+@pytest.mark.parametrize("flash_error", [1, -1])
+def test_conversion_shows_a_flash_that_disagrees_with_its_residue(tmp_path, flash_error):
+    vin = 0.3 + 150.5 * LSB
+    table = conversion_table(tmp_path, [(vin, 250e-9, 150, 0)], flash_error=flash_error)
+    row = measure.conversion(table, 1e-6, 400e-9, 1, 350e-9, 1)[0][0]
+    assert row["flash"] - row["flash_of_residue"] == flash_error
 
 
 def test_conversion_fails_a_settling_error(tmp_path):
     vin = 0.3 + 60.5 * LSB
-    table = conversion_table(tmp_path, [(vin, 250e-9, 60, 3.0), (vin, 250e-9, 60, 0)])
-    rows, _, _, failures = measure.conversion(table, 1e-6, 800e-9, 1, 400e-9, 1)
-    assert rows[0][5] == pytest.approx(3.0, abs=0.01)
-    assert failures == ["slot 0 conversion 0"]
+    table = conversion_table(tmp_path, [(vin, 250e-9, 60, 3.0)])
+    rows, _, failures = measure.conversion(table, 1e-6, 400e-9, 1, 350e-9, 1)
+    assert rows[0]["residue"] == pytest.approx(3.0, abs=0.01)
+    assert failures == ["slot 0"]
 
 
 def test_conversion_tolerance_follows_corner(tmp_path):
     vin = 0.3 + 60.5 * LSB
-    table = conversion_table(tmp_path, [(vin, 250e-9, 62, 0), (vin, 250e-9, 60, 0)])
-    assert measure.conversion(table, 1e-6, 800e-9, 1, 400e-9, 1)[3] == ["slot 0 conversion 0"]
-    assert measure.conversion(table, 1e-6, 800e-9, 1, 400e-9, 2)[3] == []
+    table = conversion_table(tmp_path, [(vin, 250e-9, 62, 0)])
+    assert measure.conversion(table, 1e-6, 400e-9, 1, 350e-9, 1)[2] == ["slot 0"]
+    assert measure.conversion(table, 1e-6, 400e-9, 1, 350e-9, 2)[2] == []
 
 
 def test_conversion_without_valid_fails(tmp_path):
     vin = 0.3 + 77.5 * LSB
-    table = conversion_table(tmp_path, [(vin, 500e-9, 77, 0), (vin, 200e-9, 77, 0)])
+    table = conversion_table(tmp_path, [(vin, 500e-9, 77, 0)])
     with pytest.raises(measure.MeasureError):
-        measure.conversion(table, 1e-6, 800e-9, 1, 400e-9, 1)
+        measure.conversion(table, 1e-6, 400e-9, 1, 350e-9, 1)
 
 
 def test_conversion_without_residue_fails(tmp_path):
     vin = 0.3 + 77.5 * LSB
-    table = conversion_table(tmp_path, [(vin, 250e-9, 77, 0), (vin, 250e-9, 77, 0)])
+    table = conversion_table(tmp_path, [(vin, 250e-9, 77, 0)])
     del table["v(xadc.r6)"]
     with pytest.raises(measure.MeasureError):
-        measure.conversion(table, 1e-6, 800e-9, 1, 400e-9, 1)
+        measure.conversion(table, 1e-6, 400e-9, 1, 350e-9, 1)
+
+
+def test_conversion_without_flash_bits_fails(tmp_path):
+    vin = 0.3 + 77.5 * LSB
+    table = conversion_table(tmp_path, [(vin, 250e-9, 77, 0)])
+    del table["v(q2)"]
+    with pytest.raises(measure.MeasureError):
+        measure.conversion(table, 1e-6, 400e-9, 1, 350e-9, 1)
 
 
 def test_code_tolerance_by_corner(monkeypatch):
@@ -426,73 +495,114 @@ def test_merge_tables_needs_one_scale(tmp_path):
 
 # start-of-conversion sequences
 
-def sequence_table(tmp_path, soc_pulses, busy_spans, eoc_times):
+def logic_table(tmp_path, spans, count=3000, extra=None):
+    """A table on a 1 ns grid with each logic net high over its (start, stop) spans, vdd 1.2 V."""
+    names = ["time", "v(vdd)"] + list(spans) + list(extra or {})
     rows = []
-    for step in range(3000):
+    for step in range(count):
         time = step * 1e-9
-        soc = any(start <= time < start + width for start, width in soc_pulses)
-        busy = any(start <= time < stop for start, stop in busy_spans)
-        eoc = any(start <= time < start + 3e-9 for start in eoc_times)
-        freeze = any(start + 40e-9 <= time < stop for start, stop in busy_spans)
-        rows.append([time, 1.2, 1.2 * soc, 1.2 * busy, 1.2 * eoc, 1.2 * freeze])
-    names = ["time", "v(vdd)", "v(soc)", "v(busy)", "v(eoc)", "v(fz1)"]
-    return measure.read_table(write_table(tmp_path / "q.txt", names, rows))
+        row = [time, 1.2] + [1.2 * any(a <= time < b for a, b in net) for net in spans.values()]
+        rows.append(row + [level(time) for level in (extra or {}).values()])
+    return measure.read_table(write_table(tmp_path / "s.txt", names, rows))
 
 
-def test_sequence_counts_one_end_each(tmp_path):
-    table = sequence_table(tmp_path, [(100e-9, 5e-9), (200e-9, 5e-9), (600e-9, 20e-9)],
-                           [(101e-9, 360e-9), (601e-9, 860e-9)], [350e-9, 850e-9])
-    edges, rows = measure.sequence(table, 0)
+def pulses(starts, width):
+    return [(start, start + width) for start in starts]
+
+
+def conversion_spans(eoc_starts, valid_starts, soc=((300e-9, 5e-9), (400e-9, 5e-9), (1000e-9, 20e-9))):
+    return {"v(soc)": [(start, start + width) for start, width in soc],
+            "v(busy)": [(301e-9, 560e-9), (1001e-9, 1260e-9)],
+            "v(eoc)": pulses(eoc_starts, 15e-9),
+            "v(valid)": [(start, start + 100e-9) for start in valid_starts]}
+
+
+def test_conversions_one_end_and_code_each(tmp_path):
+    table = logic_table(tmp_path, conversion_spans([530e-9, 1230e-9], [531e-9, 1231e-9]))
+    edges, rows, figures = measure.conversions(table, 151e-9)
     assert edges == 3
-    assert [count for _, count, _ in rows] == [1, 1]
-    assert rows[0][2] == pytest.approx(41e-9, abs=2e-9)
+    assert [row[0] for row in rows] == pytest.approx([299.5e-9, 999.5e-9], abs=0.1e-9)
+    assert [row[1:] for row in rows] == [(1, 1), (1, 1)]
+    assert figures == {"extra_eoc": 0, "missing_eoc": 0, "extra_valid": 0, "missing_valid": 0}
 
 
-@pytest.mark.parametrize("eoc_times", [[], [350e-9, 355e-9]])
-def test_sequence_flags_lost_and_double_ends(tmp_path, eoc_times):
-    table = sequence_table(tmp_path, [(100e-9, 5e-9)], [(101e-9, 360e-9)], eoc_times)
-    _, rows = measure.sequence(table, 0)
-    assert rows[0][1] == len(eoc_times) != 1
+@pytest.mark.parametrize("eoc_starts", [[530e-9, 550e-9], [1230e-9, 1250e-9]])
+def test_conversions_counts_lost_and_double_ends(tmp_path, eoc_starts):
+    table = logic_table(tmp_path, conversion_spans(eoc_starts, [531e-9, 1231e-9]))
+    _, rows, figures = measure.conversions(table, 151e-9)
+    assert sorted(row[1] for row in rows) == [0, 2]
+    assert (figures["extra_eoc"], figures["missing_eoc"]) == (1, 1)
+    assert (figures["extra_valid"], figures["missing_valid"]) == (0, 0)
 
 
-def test_sequence_threshold_follows_settled_supply(tmp_path):
-    table = sequence_table(tmp_path, [(100e-9, 5e-9)], [(101e-9, 360e-9)], [350e-9])
-    table["v(vdd)"] = [min(1.2, 1.2 * t / 50e-9) for t in table["time"]]
-    _, rows = measure.sequence(table, 0)
-    assert rows[0][1] == 1
-    assert rows[0][2] == pytest.approx(41e-9, abs=2e-9)
+def test_conversions_counts_rises_without_an_edge(tmp_path):
+    spans = conversion_spans([100e-9, 200e-9, 530e-9, 1230e-9], [1231e-9])
+    spans["v(valid)"].insert(0, (0, 160e-9))
+    _, rows, figures = measure.conversions(logic_table(tmp_path, spans), 151e-9)
+    assert [row[1:] for row in rows] == [(1, 0), (1, 1)]
+    assert figures == {"extra_eoc": 1, "missing_eoc": 0, "extra_valid": 1, "missing_valid": 1}
 
 
-def unstarted_table(tmp_path, eoc_times, valid_spans, first_soc=800e-9):
-    rows = []
-    for step in range(1000):
-        time = step * 1e-9
-        soc = first_soc <= time < first_soc + 5e-9
-        eoc = any(start <= time < start + 3e-9 for start in eoc_times)
-        valid = any(start <= time < stop for start, stop in valid_spans)
-        rows.append([time, 1.2, 1.2 * soc, 1.2 * eoc, 1.2 * valid])
-    names = ["time", "v(vdd)", "v(soc)", "v(eoc)", "v(valid)"]
-    return measure.read_table(write_table(tmp_path / "u.txt", names, rows))
+def test_conversions_ignores_edges_while_busy(tmp_path):
+    spans = conversion_spans([530e-9], [531e-9], soc=((300e-9, 5e-9), (350e-9, 300e-9)))
+    edges, rows, figures = measure.conversions(logic_table(tmp_path, spans), 151e-9)
+    assert edges == 2
+    assert len(rows) == 1
+    assert figures["extra_eoc"] == 0
 
 
-def test_unstarted_counts_ends_after_release_only(tmp_path):
-    table = unstarted_table(tmp_path, [20e-9, 300e-9, 320e-9, 900e-9], [(310e-9, 400e-9)])
-    assert measure.unstarted(table, release=51e-9, settle=0) == (2, 1)
-
-
-def test_unstarted_clean_power_up(tmp_path):
-    table = unstarted_table(tmp_path, [20e-9, 900e-9], [(20e-9, 40e-9), (905e-9, 1000e-9)])
-    assert measure.unstarted(table, release=51e-9, settle=0) == (0, 0)
-
-
-def test_unstarted_without_start_fails(tmp_path):
+@pytest.mark.parametrize("soc", [(), ((400e-9, 5e-9),)])
+def test_conversions_without_an_accepted_edge_fails(tmp_path, soc):
     with pytest.raises(measure.MeasureError):
-        measure.unstarted(unstarted_table(tmp_path, [300e-9], [], first_soc=2e-6), release=51e-9, settle=0)
+        measure.conversions(logic_table(tmp_path, conversion_spans([], [], soc=soc)), 151e-9)
 
 
-def test_sequence_without_edges_fails(tmp_path):
+def test_conversions_without_valid_fails(tmp_path):
+    spans = conversion_spans([530e-9], [531e-9])
+    del spans["v(valid)"]
     with pytest.raises(measure.MeasureError):
-        measure.sequence(sequence_table(tmp_path, [], [], []), 0)
+        measure.conversions(logic_table(tmp_path, spans), 151e-9)
+
+
+@pytest.mark.parametrize("widths", [(20e-9, 12e-9), (12e-9, 20e-9)])
+def test_pulse_widths_of_each_pulse(tmp_path, widths):
+    table = logic_table(tmp_path, {"v(eoc)": [(500e-9, 500e-9 + widths[0]), (1500e-9, 1500e-9 + widths[1])]})
+    found = measure.pulse_widths(table, "v(eoc)", 151e-9)
+    assert found == pytest.approx(list(widths), abs=0.1e-9)
+    assert min(found) == pytest.approx(12e-9, abs=0.1e-9)
+
+
+@pytest.mark.parametrize("spans", [[(500e-9, 520e-9), (2900e-9, 4000e-9)], [], [(100e-9, 120e-9)]])
+def test_pulse_widths_unfinished_or_absent_fails(tmp_path, spans):
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_widths(logic_table(tmp_path, {"v(eoc)": spans}), "v(eoc)", 151e-9)
+
+
+def bump(start, height):
+    return lambda time: height if start <= time < start + 3e-9 else 0.0
+
+
+@pytest.mark.parametrize("heights", [(0.03, -0.05), (-0.05, 0.03)])
+def test_largest_departure_largest_either_sign(tmp_path, heights):
+    first, second = bump(505e-9, heights[0]), bump(1505e-9, heights[1])
+    table = logic_table(tmp_path, {}, extra={"v(vrefl)": lambda time: 0.3 + first(time) + second(time)})
+    worst = measure.largest_departure(table, "v(vrefl)", [500e-9, 1500e-9], 50e-9, [])
+    assert worst == pytest.approx(0.05, abs=1e-6)
+
+
+def test_largest_departure_stops_at_span_and_next_stop(tmp_path):
+    late, stopped = bump(580e-9, 0.2), bump(1530e-9, 0.2)
+    table = logic_table(tmp_path, {}, extra={"v(vrefl)": lambda time: 0.3 + late(time) + stopped(time) + 1e-12 * time
+                                             + (0.01 if 1503e-9 <= time < 1506e-9 else 0.0)})
+    assert measure.largest_departure(table, "v(vrefl)", [500e-9, 1500e-9], 50e-9, [1520e-9]) == pytest.approx(0.01, abs=1e-6)
+
+
+def test_largest_departure_without_starts_or_net_fails(tmp_path):
+    table = logic_table(tmp_path, {}, extra={"v(vrefl)": lambda time: 0.3})
+    with pytest.raises(measure.MeasureError):
+        measure.largest_departure(table, "v(vrefl)", [], 50e-9, [])
+    with pytest.raises(measure.MeasureError):
+        measure.largest_departure(table, "v(vrefh)", [500e-9], 50e-9, [])
 
 
 # stage settling after a dac flip

@@ -26,8 +26,13 @@ levels: logic extracted
 
 # hysteresis under 30 fixed-seed mismatch samples at the hot slow and cold fast corners, outside CI
 mismatch: logic extracted
-	signoff sim review/mismatch.toml comparator hysteresis --corner ss_hot,ff_cold --samples 30 -j 4 --out build/mismatch \
+	signoff sim review/mismatch.toml comparator hysteresis --corner ss_hot,ff_cold --samples 30 --out build/mismatch \
 		| tee build/mismatch.log
+
+# the reference bench behind 200 Ohm and 2 nH at every corner, outside CI, where the idle chain is known to chatter
+references: logic extracted
+	signoff sim signoff/dawpa.toml references --corner tt,ss_hot,ss_cold,ff_cold --at rsource=200 \
+		--out build/references-200 | tee build/references-200.log
 
 # trip-point conversions under the logic's trtol of 1 and under xtrtol 7 with a 1 ns step, at every corner, outside CI
 STEP_CORNERS := tt ss_hot ss_cold ff_cold

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation only, and the first landed circuit was reviewed once more. The table keeps every fault that held, its severity, the fix taken, and the test or run that covers it. DR1 to DR8 come from the first review of the plan, C1 to C5 from the second, and FL1 to FL7 from the review of the first landed circuit.
+The plan was reviewed twice before design work, by reading and hand calculation only, and the first landed circuit was reviewed once more. The table keeps every fault that held, its severity, the fix taken, and the test or run that covers it. DR1 to DR8 come from the first review of the plan, C1 to C5 from the second, FL1 to FL7 from the review of the first landed circuit, FL8 to FL21 from the review of the built converter, and AR1 to AR5 from the review of the plan's changes that answer them. A row whose fix is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,98 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - medium
      - make prints the sixteen codes against the ideal ones and exits by the project's own judgement of the codes.
      - make on a clean clone
+   * - FL8
+     - Behind 200 Ohm, 2 nH and a 1 pF pad on each reference, the idle chain with VIN held at 0.8 V chatters, with VCM swinging from 406 to 721 mV.
+     - high
+     - Each DAC reference has 25 pF of MIM inside the IP (dawpa_decap) and the mux breaks before it makes. This does not cure the chatter, and neither did the op-amps and shunts on a quiet 0.6 V tap or 100 pF a reference (doc/failures.rst). A DAC flip's error on a shared reference has an area of Q R whatever the capacitance, and reaches the stage that flipped through every earlier stage at d = 0. The references need a source of about 5 Ohm, which the datasheet states, and a reference buffer or a reference for each stage is later work (signoff/pending, reference_source).
+     - reference bench (make references at 200 Ohm, signoff sim at 5, 20 and 50 Ohm), recorded in doc/failures.rst and the pending list
+   * - FL9
+     - Two KLayout runs that start together share the kit's fixed file in the temporary folder, so the clean-clone CI failed on a planted fault's build.
+     - high
+     - Each KLayout run of the Makefile (layout and extraction) gets its own temporary folder under build/.
+     - two make layout side by side in two clones, five times, all green; the clean-clone CI run
+   * - FL10
+     - A staircase deck with other levels stopped at ff_cold with timestep too small at an EOC.
+     - high
+     - EOC is a latch with a defined width (AR1). The second level set (benches/levels.sp, make levels) still stopped at ff_cold at the EOC of its sixth conversion, so the cause is not yet found (signoff/pending, levels_ff_cold).
+     - make levels at every corner, recorded in doc/levels.rst
+   * - FL11
+     - The model's DNL ramp steps each conversion from the one before, its most favourable order.
+     - high
+     - Not built yet.
+     - later work
+   * - FL12
+     - The model-agreement row cannot tell a characterised model from its design values.
+     - high
+     - Not built yet.
+     - later work
+   * - FL13
+     - The ladder, the EOC divider and the ramp string put about 37 uA on the DAC reference pins.
+     - medium
+     - They take a second pair of pins (VREFL_LAD, VREFH_LAD), so the DAC pins carry only the DACs' current.
+     - every chain bench drives both pairs
+   * - FL14
+     - The EOC ramp reset dumps its charge into VREFL.
+     - medium
+     - The ramp capacitor returns to VREFL_LAD, so its reset shorts it across itself, and the comparator node empties into it. The trajectory and taps are kept, and every freeze lies within 0.6 ns of its earlier time.
+     - eoc bench at every corner, with VREFL_LAD's largest excursion after EOC and every freeze time
+   * - FL15
+     - A DAC flip of stage 1 kicks VIN by 70 mV behind 1 kOhm.
+     - medium
+     - The kick is a current of about 0.4 mA set by the DAC edge through the input units' lead capacitors, which the gain match needs, so VIN needs a stiff source. The datasheet states at most 50 Ohm with at least 20 pF at the pin, where the kick is 2.7 mV and VIN is within 0.1 mV 39 ns later. The staircase, conversion, step and power benches drive VIN through it.
+     - step bench at 10 Ohm, 100 Ohm, 1 kOhm and the stated source; staircase and conversion benches
+   * - FL16
+     - Under mismatch the hysteresis leaves the window at ss_hot, and its nominal spans 25.3 to 42.3 mV over the corners.
+     - medium
+     - The comparator's input pair is twice as wide, deeper in weak inversion, and the cross-coupled load has 15 fingers against 8. The ramp comparators keep the first sizes so that the freezes do not move.
+     - make mismatch (30 samples at ss_hot and ff_cold, comparator alone and stage 1 in the chain), hysteresis row at every corner
+   * - FL17
+     - The model's settling constant is an ill-conditioned fit without the next stage's kick.
+     - medium
+     - Not built yet.
+     - later work
+   * - FL18
+     - The model is nominal only, with its noise written as zero.
+     - medium
+     - Not built yet.
+     - later work
+   * - FL19
+     - Documents and comments contradict the files.
+     - low
+     - The planted patches have context lines and apply with git apply. The gain patch's text and the README describe it as it is. The rest of the list is later work.
+     - reading; git apply --check on every patch
+   * - FL20
+     - A step onto stage 1's upper trip point at ff_cold moves from +1 to -2 LSB with the numerics while its residue error stays under 0.5 LSB.
+     - high
+     - The conversion bench prints each slot's frozen decisions, the flash bits and the flash bits that its residue at the freeze implies. The flash and the residue are sampled at the same freeze, but the flash comparators answer a comparator delay late, so a residue still settling at the flash freeze can give a flash two levels from the residue's. The case did not recur at trtol 1 on the trimmed bench, and the cause is not proven (signoff/pending, trip_point_numerics).
+     - conversion bench at every corner
+   * - FL21
+     - CI takes 89 to 101 minutes of its 120, and a relaxed step control loses EOC.
+     - high
+     - Stage 1 is simulated from a finger-merged extracted netlist that make builds and the cell's extracted key names (501 to 133 MOS). The conversion bench converts once a slot in 450 ns slots, and the gain fault runs a nominal row. The chain stays at trtol 1, since the EOC latch still changes state within one step at xtrtol 7 (signoff/pending, ci_cpu_budget and ci_wall_time).
+     - .ci/run prints its wall time and CPU minutes
+   * - AR1
+     - A defined EOC width cannot be built as planned, and SOC held high can restart the ramp.
+     - high
+     - EOC is a latch that the EOC comparator sets and that clears only once the run flop reads cleared and an rppd and MIM delay of at least 18 ns at ff_cold has run. The ramp resets only after that delay. EOC also writes the run flop's stored nodes directly, and the flop's keepers are as strong as its input gates.
+     - eoc bench at every corner (SOC held high, pulses of 2 and 20 ns, gaps, reactive edges), rows eoc_extra, eoc_missing, eoc_valid_extra, eoc_valid_missing and eoc_width
+   * - AR2
+     - The relaxed step control is the one under which FL20 reads -2 LSB, and its check had no trip point.
+     - high
+     - The chain stays at trtol 1. make stepcontrol runs the conversion bench under both step controls at every corner and compares the trip-point slots' decisions and codes.
+     - make stepcontrol (tools/stepcontrol.py and its tests)
+   * - AR3
+     - Decoupling sized for a few mV a flip moves the error to the next freeze.
+     - medium
+     - 25 pF on each DAC reference, since a larger capacitor recovers more slowly. Behind 5 Ohm the references are within 1.8 mV at every freeze at tt.
+     - reference bench, every reference at every freeze
+   * - AR4
+     - A ramp reset to VSS lengthens the freeze schedule or starves stage 2.
+     - medium
+     - The ramp keeps its trajectory and taps, and only the ramp capacitor's return moved to VREFL_LAD.
+     - eoc bench, freeze and EOC times beside the earlier ones
+   * - AR5
+     - With the model's noise on, the DNL figure is mostly sampling noise.
+     - medium
+     - Not built yet.
+     - later work

@@ -193,3 +193,45 @@ Characterisation stopped under the planted model fault
 ------------------------------------------------------
 
 In the clean-clone CI run at b8a333d every row was met, but the planted fault that draws stage 1's DAC unit 3 % long was not judged at ss_hot. There the characterisation of the patched circuit stopped at 4.99 us, on the falling ramp, with timestep too small at the summing node of the characterised ``dawpa_stage``, and the dnl row had no figure at that corner, while it read a missing code at the other three. The characterisation ran at ngspice's default trtol of 7, where the chain benches run at the trtol of 1 that their logic bridges force. At trtol 1 the patched circuit runs through at ss_hot and reads a missing code there too, and the product's model bench gives the same DNL at every corner to 0.002 LSB except ss_cold (0.064 for 0.190 LSB). A characterisation and model run then takes about 3.5 CPU-minutes a corner instead of 2.6.
+
+Comparator hysteresis under mismatch
+------------------------------------
+
+The schematic comparator alone (comparator bench, 30 fixed-seed mismatch samples) gave 33.3 to 42.2 mV at ss_hot with a sigma of 2.2 mV and 19.5 to 26.5 mV at ff_cold, where two samples fell below 20 mV. In the chain the stage-1 comparators read 3 to 5 mV more, so one sample in ten left the window at ss_hot. Doubling the width of every load device cut the sigma only to 2.0 mV, raised the hysteresis to 37.3 to 45.4 mV at ss_hot and made the comparator 40 % slower, so the loads were not the main source. Doubling the input pair put it deeper into weak inversion, where the hysteresis follows absolute temperature alone. The spread over the corners fell from 1.62 to 1.51, the sigma to 1.5 to 1.8 mV, and the delay stayed as it was. The cross-coupled load went from 14 to 15 fingers against 8 to centre the window again. The comparator alone then reads 22.4 to 34.7 mV over the corners, with 31.9 to 38.3 mV at ss_hot and 19.7 to 24.9 mV at ff_cold over 30 samples.
+
+Freezes later with the wider comparator pair
+--------------------------------------------
+
+With the wider pair in all 23 comparators, every freeze and EOC came 14 to 16 ns later (EOC at 242.7 ns for 226.8 ns at tt), because the eight ramp comparators load the ramp node, which lags its divider by its own RC. The ramp comparators keep the first pair and ratio through subcircuit parameters, which brings EOC back to 226.8 ns at tt and 180.0 ns at ff_cold.
+
+EOC reset into the reference pin
+--------------------------------
+
+The first EOC latch kept the 20 um reset switch and the clamp that discharged the comparator node into VREFL. Behind 200 Ohm, 2 nH and a 1 pF pad the fast reset dumped about 0.2 pC into the pad node, and the eoc bench stopped with timestep too small there. The ramp capacitor now returns to VREFL of the second pair, so its reset shorts it across itself, and the clamp empties the comparator node into the ramp capacitor. A 4 um or 2 um reset switch moved every freeze 1 to 1.4 ns earlier, because the turn-off charge of the 20 um switch had been setting the start level about 5 mV low. An 8 um switch keeps every freeze within 0.6 ns of its earlier time at every corner.
+
+EOC latch at a coarse time step
+-------------------------------
+
+With the EOC latch and its delay, the eoc bench gives exactly one EOC and one code for each accepted start at trtol 1 at every corner. Under xtrtol 7 with a 1 ns maximum step at ff_cold it stopped with timestep too small at the first EOC, and without the bench's reader bridge on EOC it ran through with one 0.11 ns runt EOC, one double EOC and one start with no EOC. In each case the run flop or the EOC latch changed state within one 0.4 ns step with no input that sets it, so the discretised equations landed in the latch's other state. Resetting the ramp at EOC instead of after the delay failed the same way. This is not mended, and the chain benches stay at trtol 1.
+
+Extracted netlist named by the configuration that makes it
+----------------------------------------------------------
+
+The first target that builds the merged netlist deleted it and then ran `signoff extract`, which reads the configuration's `extracted` key and stopped on the missing file. The key now reads a variable that the target clears, so Magic extracts the layout itself. The planted layout fault cannot use that target, because the extraction's own match refuses the faulted layout, which counts as a failed build and no catch. That fault rebuilds only the layout, which LVS judges directly. A stage-1 schematic newer than its merged netlist made the gain runs stop with a netlist that is no extraction of the cell, so every simulating target now builds the extraction first.
+
+Fault patches without context
+-----------------------------
+
+The planted gain and logic faults had hunks with no context lines, which `patch` accepts and `git apply --check` refuses. Both are written again with three lines of context.
+
+DAC mux made before it broke
+----------------------------
+
+The VCM gate turned off through a decode, an inverter and a 1.1 pF buffer, while the VREFL and VREFH gates switched straight from the latch, so a flip from d = 0 to d = +1 passed 1.76 pC between VREFL and VCM. Each reference gate is now enabled by a NOR of its own select and the drives of the other two gates, so it turns on only after they read off. The charge passed between references fell to at most 24 fC, which is gate-edge coupling.
+
+Idle chain chatter behind a board reference source
+--------------------------------------------------
+
+The reference bench drives every reference pin through a source resistance, 2 nH and a 1 pF pad, holds VIN in idle and then converts four levels. Without decoupling, behind 200 Ohm at tt, the comparators switched 69 times in 160 ns of idle and VCM swung from 443 to 705 mV. Three attempts followed. With 25 pF of MIM on each DAC reference and the break-before-make mux, the chain still chattered behind 200 Ohm at tt (42 edges, and the run stopped with timestep too small at the source node) and behind 50 Ohm at ff_cold (118 edges, stopped at 807 ns). Moving the op-amps' non-inverting inputs and the shunts from the VCM pin to the ladder's 0.6 V tap on the second pair cut the edges to 24 at 200 Ohm at tt and to 16 at 50 Ohm at ff_cold, but a step onto stage 1's lower trip point then read 4 LSB high at ff_cold and 2 LSB high behind 20 Ohm at tt. With that change and 100 pF on each reference, 200 Ohm at tt still gave 13 edges and a code 4 LSB off.
+
+The cause is the charge that a DAC flip draws from a reference shared by every stage, about 0.35 pC. Behind a source resistance R the reference's error has an area of Q R whatever the capacitance inside (70 mV ns at 200 Ohm), and the stages, whose loops settle in 7 to 10 ns, integrate it. That error reaches the stage that flipped through every earlier stage at d = 0, with a gain of up to 19 at stage 6, so a stage's own flip can move its input by more than its 30 mV of hysteresis, which sustains the chatter. On-chip capacitance cannot make 200 Ohm quiet. A source of a few Ohm, an on-chip reference buffer or a reference for each stage can, and the last two are later work. The op-amp and shunt change was not kept, since it did not cure the chatter and moved trip-point codes, and the references stay at the source resistance that the datasheet states.

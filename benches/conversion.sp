@@ -70,6 +70,8 @@ abridge_out [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid] [c7 c6 c5 c4 c3 c2
 cbusy busy 0 20f
 ceoc eoc 0 20f
 
+* steps of at most 0.5 ns, since at 2 ns the EOC comparator decided within one step at ff_cold
+* and the run stopped there with timestep too small
 .option method=gear reltol=1e-3 klu
 .control
 set num_threads=1
@@ -78,7 +80,7 @@ set wr_vecnames
 option numdgt=7
 save vin c0 c1 c2 c3 c4 c5 c6 c7 valid eoc busy hold_l1 hold_h1 hold_h2 hold_l2 vdd
 + xadc.fz1 xadc.fz2 xadc.fz3 xadc.fz4 xadc.fz5 xadc.fz6 xadc.fzq xadc.r6 h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3
-tran 2n 5300n uic
+tran 2n 5300n 0 0.5n uic
 wrdata conversion.txt v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(valid) v(vdd) v(vin) v(eoc) v(busy)
 + v(hold_l1) v(hold_h1) v(hold_h2) v(hold_l2)
 + v(xadc.fz1) v(xadc.fz2) v(xadc.fz3) v(xadc.fz4) v(xadc.fz5) v(xadc.fz6) v(xadc.fzq) v(xadc.r6)

@@ -24,6 +24,8 @@ xadc vin vrefl vcm vrefh vrefl_lad vrefh_lad soc rst_n busy eoc h1 h2 h3 h4 h5 h
 cbusy busy 0 20f
 ceoc eoc 0 20f
 
+* steps of at most 0.5 ns, since at 2 ns the EOC comparator decided within one step at ff_cold
+* and the run stopped there with timestep too small
 .option method=gear reltol=1e-3 klu
 .control
 set num_threads=1
@@ -31,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save i(vdd) vdd
-tran 2n 2400n uic
+tran 2n 2400n 0 0.5n uic
 wrdata power.txt i(vdd) v(vdd)
 rusage totalcputime
 .endc

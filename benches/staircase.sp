@@ -53,6 +53,8 @@ ceoc eoc 0 20f
 
 * keep the trtol of 1 that the bridges force and the default chgtol
 * xtrtol=3 or chgtol=1e-13 each stopped a staircase at a stage freeze with timestep too small
+* steps of at most 0.5 ns, since at 2 ns the EOC comparator decided within one step at ff_cold
+* and the run stopped there with timestep too small
 .option method=gear reltol=1e-3 klu
 .control
 set num_threads=1
@@ -60,7 +62,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vin c0 c1 c2 c3 c4 c5 c6 c7 valid vdd
-tran 2n 6.8u uic
+tran 2n 6.8u 0 0.5n uic
 wrdata staircase.txt v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(valid) v(vdd) v(vin)
 rusage totalcputime
 .endc

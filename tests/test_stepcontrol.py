@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import stepcontrol  # noqa: E402
 
-DECK = "title\n.option method=gear reltol=1e-3 klu\n.control\ntran 2n 5300n uic\n.endc\n"
+DECK = "title\n.option method=gear reltol=1e-3 klu\n.control\ntran 2n 5300n 0 0.5n uic\n.endc\n"
 
 
 def log(codes, decisions=None):
@@ -26,7 +26,7 @@ def test_variants_of_the_step_control():
 
 def test_deck_without_its_tran_line_fails():
     with pytest.raises(stepcontrol.CompareError):
-        stepcontrol.variant(DECK.replace("tran 2n 5300n uic", "tran 1n 5300n"), "xtrtol7")
+        stepcontrol.variant(DECK.replace("tran 2n 5300n 0 0.5n uic", "tran 1n 5300n"), "xtrtol7")
 
 
 def test_equal_runs_and_one_lsb_pass():

@@ -8,11 +8,11 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCE = os.path.join(ROOT, "benches", "conversion.sp")
 OPTION = re.compile(r"^\.option method=gear reltol=1e-3 klu( xtrtol=7)?$", re.MULTILINE)
-TRAN = re.compile(r"^tran 2n (\S+)( 0 1n)? uic$", re.MULTILINE)
+TRAN = re.compile(r"^tran 2n (\S+)( 0 \S+n)? uic$", re.MULTILINE)
 SLOT = re.compile(r"^slot (\d+) vin ([0-9.]+) V code +(\d+) error ([-+]\d+) LSB .* decisions ((?:[-+]\d ){5}[-+]\d) "
                   r"flash (\d)")
 TRIP_SLOTS = range(2, 8)
-SETTINGS = {"trtol1": ("", ""), "xtrtol7": (" xtrtol=7", " 0 1n")}
+SETTINGS = {"trtol1": ("", " 0 0.5n"), "xtrtol7": (" xtrtol=7", " 0 1n")}
 
 
 class CompareError(Exception):
@@ -20,7 +20,7 @@ class CompareError(Exception):
 
 
 def variant(text, setting):
-    """The deck with the logic's forced trtol of 1, or with xtrtol 7 and a 1 ns maximum step."""
+    """The deck with the logic's forced trtol of 1 and a 0.5 ns maximum step, or with xtrtol 7 and a 1 ns one."""
     option, step = SETTINGS[setting]
     if len(OPTION.findall(text)) != 1 or len(TRAN.findall(text)) != 1:
         raise CompareError("the conversion deck has no single option line and tran line of the expected form")

@@ -62,7 +62,7 @@ review: logic extracted
 	for corner in tt ss_hot ss_cold ff_cold; do \
 		signoff sim signoff/dawpa.toml gate --corner $$corner; \
 		signoff sim signoff/dawpa.toml step --corner $$corner; \
-		signoff sim signoff/dawpa.toml eoc --corner $$corner; \
+		signoff sim signoff/dawpa.toml references --corner $$corner; \
 	done
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI

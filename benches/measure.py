@@ -103,34 +103,35 @@ def supply_half(table):
 STAIRCASE = {"first": 780e-9, "period": 400e-9, "count": 16, "step": 15, "offset": 8}
 
 
-def staircase(table, first, period, count, step, offset):
-    """Codes sampled once a level against the ideal codes step * k + offset."""
+def sampled_codes(table, first, period, count):
+    """The registered code once a level, where VALID must be high."""
     half = supply_half(table)
     time = column(table, "time")
     valid = column(table, "v(valid)")
-    rows = []
+    found = []
     for level in range(count):
         at = first + level * period
         if value_at(time, valid, at) < half:
             raise MeasureError(f"no valid code at level {level}")
-        rows.append((level, code_at(table, at, half), step * level + offset))
+        found.append((level, at, code_at(table, at, half)))
+    return found
+
+
+def staircase(table, first, period, count, step, offset):
+    """Codes sampled once a level against the ideal codes step * k + offset."""
+    rows = [(level, code, step * level + offset) for level, _, code in sampled_codes(table, first, period, count)]
     worst = max(abs(code - ideal) for _, code, ideal in rows)
     return rows, worst
 
 
 def held_codes(table, first, period, count, tolerance):
     """Codes sampled once a level, each against the ideal code of the level held where it is sampled."""
-    half = supply_half(table)
     time = column(table, "time")
-    valid = column(table, "v(valid)")
     vin = column(table, "v(vin)")
     rows = []
-    for level in range(count):
-        at = first + level * period
-        if value_at(time, valid, at) < half:
-            raise MeasureError(f"no valid code at level {level}")
+    for level, at, code in sampled_codes(table, first, period, count):
         held = value_at(time, vin, at)
-        rows.append((level, held, code_at(table, at, half), ideal_code(held)))
+        rows.append((level, held, code, ideal_code(held)))
     worst = max(abs(code - ideal) for _, _, code, ideal in rows)
     failures = [level for level, _, code, ideal in rows if abs(code - ideal) > tolerance]
     return rows, worst, failures

@@ -3,12 +3,12 @@ DAWPA datasheet
 
 DAWPA is an 8-bit clockless ripple-pipeline ADC in IHP SG13G2 for the energy channel of an X-ray spectrometer. It converts a held peak of 0.3 to 0.9 V into a registered code without a clock near the charge front end. Six single-ended 1.5-bit resistive stages and a 2-bit flash settle as one continuous-time chain once the input is held. A start-of-conversion edge starts an RC ramp whose taps freeze the stage decisions one after another, and the end of the ramp (EOC) registers the digitally corrected code. The IP runs from one 1.08 to 1.32 V supply on sg13_lv devices, from -40 to 85 C, with no trim.
 
-Every figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. Stage 1 is drawn, and every transistor figure of the chain uses its extracted netlist (Magic, capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The run named CI is the clean-clone run of ``.ci/run`` at b8a333d, which ran ``signoff run`` on both configurations. Minimum and maximum are taken over the four corners of the specification, tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), and the typical value is the one at tt.
+Every figure below names the run that made it and whether it comes from the real-number model, the schematic or the extracted layout. Stage 1 is drawn, and every transistor figure of the chain uses its extracted netlist (Magic, capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The run named CI is the clean-clone run of ``.ci/run`` at c052a83, which ran ``signoff run`` on both configurations and ended SIGNOFF PASS on each. Minimum and maximum are taken over the four corners of the specification, tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), and the typical value is the one at tt.
 
 Operation
 ---------
 
-VIN is held by the peak detector before SOC rises. An SOC rising edge while BUSY is low starts a conversion. BUSY rises within a few ns, the ramp freezes stages 1 to 6 and then the flash, and EOC rises at the end of the ramp. The logic registers the corrected code on EOC's rising edge and raises VALID with it. EOC then resets the ramp, the freezes fall and reopen the latches, and BUSY falls once EOC and every freeze are low. SOC edges while BUSY is high are ignored. VALID falls when the next conversion starts or on RST_N.
+VIN is held by the peak detector before SOC rises. An SOC rising edge while BUSY is low starts a conversion. BUSY rises within a few ns, the ramp freezes stages 1 to 6 and then the flash, and EOC rises at the end of the ramp. The logic registers the corrected code on EOC's rising edge and raises VALID with it. EOC clears the run flop at once and is held by its latch until an rppd and MIM delay has run, so it is at least 17.9 ns wide at every corner. The ramp then resets, the freezes fall and reopen the latches, EOC falls, and BUSY falls once EOC and every freeze are low. SOC edges while BUSY is high are ignored. VALID falls when the next conversion starts or on RST_N.
 
 RST_N low clears CODE and VALID and holds the run flop clear, so no conversion starts without an accepted SOC edge after reset. VALID stays low from reset until the first EOC.
 
@@ -29,7 +29,11 @@ Ports
    * - VREFL, VCM, VREFH
      - in
      - 0.3, 0.6, 0.9 V
-     - references, each from a source of 5 Ohm or less
+     - DAC references, 25 pF each inside the IP
+   * - VREFL_LAD, VREFH_LAD
+     - in
+     - 0.3, 0.9 V
+     - ladder, EOC divider and ramp string, about 37 uA
    * - SOC
      - in
      - logic
@@ -61,10 +65,37 @@ Ports
 
 CODE and VALID change on the same EOC edge from two flops, so read CODE while VALID is high rather than on VALID's rising edge.
 
+Sources
+-------
+
+Each pin needs a source under which the figures of this datasheet hold. The table gives the source that the named runs used, and what is known beyond it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Source required
+     - Shown by
+     - Beyond it
+   * - VIN
+     - at most 50 Ohm, with at least 20 pF at the pin
+     - staircase, conversion and power benches in CI, step bench at tt
+     - a DAC flip of stage 1 draws about 0.4 mA through the input units' lead capacitors, so VIN dips 4.5 mV behind 10 Ohm, 33 mV behind 100 Ohm and 70 mV behind 1 kOhm with no capacitor, and 2.7 mV at the stated source, back within 0.1 mV after 39 ns
+   * - VREFL, VCM, VREFH
+     - at most 5 Ohm, with no series inductance
+     - every chain bench in CI
+     - behind 200 Ohm and 2 nH the idle chain chatters (reference bench at tt), and behind 5 Ohm and 2 nH the reference bench counted 1 and 6 comparator edges in idle at tt and ss_hot and stopped with timestep too small at ss_cold and ff_cold
+   * - VREFL_LAD, VREFH_LAD
+     - at most 5 Ohm
+     - every chain bench in CI; the EOC block alone behind 200 Ohm, 2 nH and 1 pF (eoc bench in CI)
+     - the ladder's taps set every comparator threshold, so their pins carry a static 37 uA only
+
+A DAC flip draws about 0.35 pC from the reference that it selects. Behind a source resistance R, the reference's error has an area of Q R whatever the capacitance inside, and the error reaches the stage that flipped through every earlier stage at d = 0 with a gain of up to 19, so the DAC references must come from a stiff source such as an on-chip buffer with its own decoupling.
+
 Timing
 ------
 
-The EOC block sets the conversion's timing. The characterisation of the staircase bench in CI measured it at each corner on the schematic of the EOC block, from SOC's rising edge to each output's crossing of VDD/2.
+The EOC block sets the conversion's timing. The eoc bench in CI measured it at each corner on the schematic of the EOC block, with its reference pair behind 200 Ohm, 2 nH and 1 pF, from SOC's rising edge to each output's crossing of VDD/2, as the latest of its accepted starts.
 
 .. list-table::
    :header-rows: 1
@@ -74,38 +105,33 @@ The EOC block sets the conversion's timing. The characterisation of the staircas
      - ss_hot
      - ss_cold
      - ff_cold
-   * - BUSY rises
-     - 0.7 ns
-     - 1.1 ns
-     - 1.2 ns
-     - 0.5 ns
    * - FZ1, stage 1 frozen
-     - 37.4 ns
-     - 46.3 ns
-     - 42.4 ns
-     - 29.5 ns
+     - 36.0 ns
+     - 44.3 ns
+     - 39.9 ns
+     - 28.4 ns
    * - FZ6, stage 6 frozen
-     - 177.0 ns
-     - 217.5 ns
-     - 204.9 ns
-     - 140.6 ns
+     - 175.7 ns
+     - 215.5 ns
+     - 202.4 ns
+     - 139.5 ns
    * - FZQ, flash frozen
-     - 203.8 ns
-     - 250.4 ns
-     - 236.1 ns
-     - 161.9 ns
+     - 202.5 ns
+     - 248.5 ns
+     - 233.7 ns
+     - 160.8 ns
    * - EOC rises, CODE registered
-     - 228.0 ns
-     - 280.3 ns
-     - 264.3 ns
-     - 181.0 ns
-   * - BUSY falls, after EOC
-     - 4.9 ns
-     - 6.9 ns
-     - 7.8 ns
-     - 3.8 ns
+     - 226.8 ns
+     - 278.3 ns
+     - 261.9 ns
+     - 180.0 ns
+   * - EOC width
+     - 22.95 ns
+     - 30.24 ns
+     - 31.76 ns
+     - 17.93 ns
 
-The freezes between FZ1 and FZ6 follow at even steps of 28 ns at tt. SOC may rise again as soon as BUSY is low. A conversion of the whole chain from SOC to a valid registered code, measured by the conversion bench with the extracted stage 1, is given under key parameters.
+The freezes between FZ1 and FZ6 follow at even steps of 28 ns at tt. BUSY falls once EOC and every freeze are low, after the EOC latch's delay has run and the ramp has reset. SOC may rise again as soon as BUSY is low. A conversion of the whole chain from SOC to a valid registered code, measured by the conversion bench with the extracted stage 1, is given under key parameters.
 
 Key parameters
 --------------
@@ -151,63 +177,63 @@ Key parameters
    * - Code error, sixteen staircase levels
      - 0
      - 0
-     - 1
+     - 0
      - LSB
      - extracted stage 1, other blocks schematic
      - staircase, CI
    * - Model against transistors, same levels
      - 0
      - 0
-     - 1
+     - 0
      - LSB
      - model and transistors
      - staircase, CI
    * - DNL
      - 0.064
-     - 0.064
-     - 0.190
+     - 0.065
+     - 0.127
      - LSB
      - model
      - model bench, CI
    * - INL
-     - 0.105
-     - 0.105
-     - 0.227
+     - 0.078
+     - 0.107
+     - 0.166
      - LSB
      - model
      - model bench, CI
    * - ENOB, no thermal noise
-     - 7.65
+     - 7.89
      - 7.94
-     - 7.94
+     - 7.97
      - bit
      - model
      - model bench, CI
    * - Conversion time, SOC to valid code
-     - 183.6
-     - 230.2
-     - 282.4
+     - 183.1
+     - 229.9
+     - 281.7
      - ns
      - extracted stage 1, other blocks schematic
      - conversion, CI
    * - First-stage gain error, worst of 30 mismatch samples
      -
-     - 0.22
      -
+     - 0.263
      - %
      - extracted stage 1
      - gain, CI
    * - Comparator hysteresis, stage 1
-     - 25.3
-     - 35.6
-     - 42.3
+     - 24.2
+     - 34.1
+     - 40.1
      - mV
      - extracted stage 1
      - hysteresis, CI
    * - Loop phase margin, worst stage
-     - 74.9
-     - 76.9
-     - 81.5
+     - 77.1
+     - 79.0
+     - 83.1
      - deg
      - extracted stage 1
      - loop, CI
@@ -227,7 +253,7 @@ Key parameters
      - startup, CI
    * - Stage 1 area
      -
-     - 65458
+     - 72943
      -
      - um2
      - layout
@@ -254,7 +280,9 @@ Key parameters
      - routed logic
      - flow, CI
 
-The model rows come from CI, whose characterisation ran at ngspice's default trtol of 7. It now runs at trtol 1, after it stopped under a planted fault at ss_hot, and the model bench then gave DNL of 0.064 to 0.189 LSB and ENOB of 7.88 to 7.97 bit over the four corners with ``signoff sim``, outside CI. Supply power was simulated at tt only, as the specification sets it. The gain error and the op-amp gain come from 30 fixed-seed mismatch samples at tt, whose lowest loaded op-amp gain is 85.1 dB at 0.9 V out. The ENOB leaves out thermal noise. The model adds none, since ngspice has no periodic noise analysis and no ``.noise`` estimate was made for this datasheet.
+The model rows come from CI, whose characterisation ran at trtol 1. Supply power was simulated at tt only, as the specification sets it. The gain error and the op-amp gain come from 30 fixed-seed mismatch samples at tt, whose lowest loaded op-amp gain is 85.2 dB at 0.3 V and at 0.9 V out. The ENOB leaves out thermal noise. The model adds none, since ngspice has no periodic noise analysis and no ``.noise`` estimate was made for this datasheet.
+
+Under 30 fixed-seed mismatch samples (``make mismatch``, outside CI, extracted stage 1 in the hysteresis bench) the stage-1 hysteresis spans 32.4 to 43.5 mV at ss_hot and 20.1 to 28.1 mV at ff_cold, with sigmas of 2.3 and 1.8 mV.
 
 Curves
 ------
@@ -263,7 +291,7 @@ Each figure names its run in its title. The staircase comes from the transistor 
 
 .. image:: staircase_tt.png
 
-DNL and INL of the model ramp at tt, with parameters that CI's model bench measured on the blocks at tt, drawn by ``tools/plot_linearity.py``. The steps sit where stage 1 and stage 2 change their decisions.
+DNL and INL of the model ramp at tt, with parameters that CI's model bench measured on the blocks at tt, drawn by ``tools/plot_linearity.py`` from that bench's codes. The steps sit where stage 1 and stage 2 change their decisions.
 
 .. image:: linearity_tt.png
 
@@ -271,18 +299,18 @@ Spectrum of the model sine at tt from the same run and script.
 
 .. image:: spectrum_tt.png
 
-Settling of stage 1 after a forced decision is released, from the step bench at tt on the extracted stage (``signoff sim``, outside CI), drawn by ``tools/plot_settling.py``. Stage 1's output steps 300 mV and stage 2 follows.
+Settling of stage 1 after a forced decision is released, from the step bench at tt on the extracted stage (``signoff sim``, outside CI, before the changes to the mux, the comparator and the references), drawn by ``tools/plot_settling.py``. Stage 1's output steps 300 mV and stage 2 follows.
 
 .. image:: settling_tt.png
 
-Stage 1 as drawn by ``layout/dawpa_stage1.py``, plotted by ``tools/plot_layout.py``.
+Stage 1 as drawn by ``layout/dawpa_stage1.py`` and checked in CI's stage-1 configuration, plotted by ``tools/plot_layout.py``.
 
 .. image:: stage1_layout.png
 
 Unmet and open
 --------------
 
-Every row of the specification is met in CI, where one planted fault went unjudged at ss_hot (see the README). The settling design figure, the loop bench's DC operating point at ff_cold and the CI budget are not met and stand in ``signoff/pending`` after the attempts recorded in ``doc/failures.rst``.
+Every row of the specification is met in CI. The items below are not met and stand in ``signoff/pending`` after the attempts recorded in ``doc/failures.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -292,10 +320,13 @@ Every row of the specification is met in CI, where one planted fault went unjudg
      - Best so far
    * - CI cost
      - 200 CPU-minutes
-     - 651 CPU-minutes, 112 minutes on 8 cores
+     - 298.9 CPU-minutes, 41 minutes on 8 cores
+   * - Idle chain behind a board reference source
+     - no comparator edge in idle behind 200 Ohm and 2 nH
+     - quiet only behind the benches' 5 Ohm with no inductance
    * - Stage-1 settling of a forced flip to 1 mV (design)
      - 50 ns at tt, 65 ns at the slowest corner
-     - 51.0, 72.9, 68.6 and 52.1 ns at tt, ss_hot, ss_cold and ff_cold
+     - 49.5 ns at tt with VIN behind 50 Ohm and 20 pF, and 72.9 ns at ss_hot before this change
    * - Loop bench operating point from DC (design review)
      - DC at every corner
      - DC at tt, ss_hot and ss_cold, a settled transient at ff_cold

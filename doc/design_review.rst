@@ -125,7 +125,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - FL10
      - A staircase deck with other levels stopped at ff_cold with timestep too small at an EOC.
      - high
-     - EOC is a latch with a defined width (AR1). The second level set (benches/levels.sp, make levels) still stopped at ff_cold at the EOC of its sixth conversion, so the cause is not yet found (signoff/pending, levels_ff_cold).
+     - EOC is a latch with a defined width (AR1). The second level set (benches/levels.sp) and the staircase still stopped at ff_cold at the EOC of their sixth conversion, where the EOC comparator decided within one 2 ns step. The chain benches now step at most 0.5 ns, and the second level set runs through at every corner. The EOC block itself is not yet independent of the step (signoff/pending, eoc_step_control).
      - make levels at every corner, recorded in doc/levels.rst
    * - FL11
      - The model's DNL ramp steps each conversion from the one before, its most favourable order.
@@ -156,7 +156,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Under mismatch the hysteresis leaves the window at ss_hot, and its nominal spans 25.3 to 42.3 mV over the corners.
      - medium
      - The comparator's input pair is twice as wide, deeper in weak inversion, and the cross-coupled load has 15 fingers against 8. The ramp comparators keep the first sizes so that the freezes do not move.
-     - make mismatch (30 samples at ss_hot and ff_cold, comparator alone and stage 1 in the chain), hysteresis row at every corner
+     - make mismatch (30 samples at ss_hot and ff_cold): stage 1 in the hysteresis bench 32.4 to 43.5 mV at ss_hot (worst sample 7) and 20.1 to 28.1 mV at ff_cold (worst sample 14); hysteresis row at every corner in CI, 24.2 to 40.1 mV
    * - FL17
      - The model's settling constant is an ill-conditioned fit without the next stage's kick.
      - medium
@@ -175,12 +175,12 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - FL20
      - A step onto stage 1's upper trip point at ff_cold moves from +1 to -2 LSB with the numerics while its residue error stays under 0.5 LSB.
      - high
-     - The conversion bench prints each slot's frozen decisions, the flash bits and the flash bits that its residue at the freeze implies. The flash and the residue are sampled at the same freeze, but the flash comparators answer a comparator delay late, so a residue still settling at the flash freeze can give a flash two levels from the residue's. The case did not recur at trtol 1 on the trimmed bench, and the cause is not proven (signoff/pending, trip_point_numerics).
+     - The conversion bench prints each slot's frozen decisions, the flash bits and the flash bits that its residue at the freeze implies. In CI at c052a83 the same step read 1 LSB high with a residue error of 0.016 LSB, because the residue sat 9 mV under the 0.6 V flash threshold inside that comparator's hysteresis. The flash's hysteresis so turns a residue at a code edge into a whole LSB. A 2 LSB error was not reproduced and its cause is not proven (signoff/pending, trip_point_numerics).
      - conversion bench at every corner
    * - FL21
      - CI takes 89 to 101 minutes of its 120, and a relaxed step control loses EOC.
      - high
-     - Stage 1 is simulated from a finger-merged extracted netlist that make builds and the cell's extracted key names (501 to 133 MOS). The conversion bench converts once a slot in 450 ns slots, and the gain fault runs a nominal row. The chain stays at trtol 1, since the EOC latch still changes state within one step at xtrtol 7 (signoff/pending, ci_cpu_budget and ci_wall_time).
+     - Stage 1 is simulated from a finger-merged extracted netlist that make builds and the cell's extracted key names (501 to 133 MOS). The conversion bench converts once in each 450 ns slot, and the gain fault runs a nominal row. The clean-clone CI run at c052a83 took 41 minutes and 298.9 CPU-minutes. The chain stays at trtol 1 with steps of at most 0.5 ns, since the EOC latch still changes state within one step at xtrtol 7 (signoff/pending, ci_cpu_budget and eoc_step_control).
      - .ci/run prints its wall time and CPU minutes
    * - AR1
      - A defined EOC width cannot be built as planned, and SOC held high can restart the ramp.
@@ -190,12 +190,12 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - AR2
      - The relaxed step control is the one under which FL20 reads -2 LSB, and its check had no trip point.
      - high
-     - The chain stays at trtol 1. make stepcontrol runs the conversion bench under both step controls at every corner and compares the trip-point slots' decisions and codes.
-     - make stepcontrol (tools/stepcontrol.py and its tests)
+     - The chain stays at trtol 1. make stepcontrol runs the conversion bench under both step controls at every corner and compares the trip-point slots' decisions and codes. It was not run to the end, since the EOC latch alone already fails the relaxed control.
+     - make stepcontrol (tools/stepcontrol.py and its tests), not yet run
    * - AR3
      - Decoupling sized for a few mV a flip moves the error to the next freeze.
      - medium
-     - 25 pF on each DAC reference, since a larger capacitor recovers more slowly. Behind 5 Ohm the references are within 1.8 mV at every freeze at tt.
+     - 25 pF on each DAC reference, since a larger capacitor recovers more slowly. Behind 5 Ohm and 2 nH the references are within 1.8 mV at every freeze at tt, and 100 pF did not quiet 200 Ohm (FL8).
      - reference bench, every reference at every freeze
    * - AR4
      - A ramp reset to VSS lengthens the freeze schedule or starves stage 2.

@@ -235,3 +235,13 @@ Idle chain chatter behind a board reference source
 The reference bench drives every reference pin through a source resistance, 2 nH and a 1 pF pad, holds VIN in idle and then converts four levels. Without decoupling, behind 200 Ohm at tt, the comparators switched 69 times in 160 ns of idle and VCM swung from 443 to 705 mV. Three attempts followed. With 25 pF of MIM on each DAC reference and the break-before-make mux, the chain still chattered behind 200 Ohm at tt (42 edges, and the run stopped with timestep too small at the source node) and behind 50 Ohm at ff_cold (118 edges, stopped at 807 ns). Moving the op-amps' non-inverting inputs and the shunts from the VCM pin to the ladder's 0.6 V tap on the second pair cut the edges to 24 at 200 Ohm at tt and to 16 at 50 Ohm at ff_cold, but a step onto stage 1's lower trip point then read 4 LSB high at ff_cold and 2 LSB high behind 20 Ohm at tt. With that change and 100 pF on each reference, 200 Ohm at tt still gave 13 edges and a code 4 LSB off.
 
 The cause is the charge that a DAC flip draws from a reference shared by every stage, about 0.35 pC. Behind a source resistance R the reference's error has an area of Q R whatever the capacitance inside (70 mV ns at 200 Ohm), and the stages, whose loops settle in 7 to 10 ns, integrate it. That error reaches the stage that flipped through every earlier stage at d = 0, with a gain of up to 19 at stage 6, so a stage's own flip can move its input by more than its 30 mV of hysteresis, which sustains the chatter. On-chip capacitance cannot make 200 Ohm quiet. A source of a few Ohm, an on-chip reference buffer or a reference for each stage can, and the last two are later work. The op-amp and shunt change was not kept, since it did not cure the chatter and moved trip-point codes, and the references stay at the source resistance that the datasheet states.
+
+EOC decided within one time step
+--------------------------------
+
+With the EOC latch in place, the first runs of the staircase and of the second level set at ff_cold both stopped at 2.59 us with timestep too small, cause unrecorded, as the EOC comparator tripped at the end of the sixth conversion. Nodes saved up to the stop showed ngspice taking 2 ns steps as the ramp approached the EOC threshold, and the step then collapsing. FL10's stop fell at the same event. With steps of at most 0.5 ns the level set ran through at ff_cold with every code within 1 LSB, and the staircase and the conversion bench ran through at every corner in CI, so the chain benches now step at most 0.5 ns. The circuit itself is not yet independent of the step.
+
+Old eoc bench blind to VALID
+----------------------------
+
+The eoc bench before the EOC latch counted VALID only before the first start. Run through the new measurement, the circuit as it was then raised no VALID at all for its six accepted starts at tt and ff_cold, which no row had shown. The new bench counts EOC and VALID for every accepted start, and with the EOC latch each start gives exactly one of each.

@@ -278,18 +278,11 @@ def test_conversion_without_valid_fails(tmp_path):
         measure.conversion(table, 1e-6, 400e-9, 1, 350e-9, 1)
 
 
-def test_conversion_without_residue_fails(tmp_path):
+@pytest.mark.parametrize("missing", ["v(xadc.r6)", "v(q2)"])
+def test_conversion_without_residue_or_flash_bits_fails(tmp_path, missing):
     vin = 0.3 + 77.5 * LSB
     table = conversion_table(tmp_path, [(vin, 250e-9, 77, 0)])
-    del table["v(xadc.r6)"]
-    with pytest.raises(measure.MeasureError):
-        measure.conversion(table, 1e-6, 400e-9, 1, 350e-9, 1)
-
-
-def test_conversion_without_flash_bits_fails(tmp_path):
-    vin = 0.3 + 77.5 * LSB
-    table = conversion_table(tmp_path, [(vin, 250e-9, 77, 0)])
-    del table["v(q2)"]
+    del table[missing]
     with pytest.raises(measure.MeasureError):
         measure.conversion(table, 1e-6, 400e-9, 1, 350e-9, 1)
 

@@ -18,7 +18,7 @@ dawpa_bias (constant-gm, start-up) --> a 10 uA reference to each stage, the flas
 
 ## Results
 
-Stage 1 is drawn, checked and extracted, and every transistor row below simulates its extracted netlist (Magic, capacitance only, parallel fingers merged). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The model rows come from the real-number model with parameters that the same bench measured on those blocks at its own corner. Every figure in the table comes from one clean-clone run of `.ci/run` at c052a83 on 8 cores, in which both configurations ended SIGNOFF PASS. That run took 41 minutes 11 s and 298.9 CPU-minutes, against 94 to 112 minutes and 570 to 651 CPU-minutes in the two clean-clone runs before it, and more than the 200 CPU-minutes that a 2-core machine can give (`signoff/pending`, `ci_cpu_budget`). The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+Stage 1 is drawn, checked and extracted, and every transistor row below simulates its extracted netlist (Magic, capacitance only, parallel fingers merged). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The model rows come from the real-number model with parameters that the same bench measured on those blocks at its own corner. Every figure in the table comes from one clean-clone run of `.ci/run` at c052a83 on 8 cores, in which both configurations ended SIGNOFF PASS. That run took 41 minutes 11 s and 298.9 CPU-minutes, against 94 to 112 minutes and 570 to 651 CPU-minutes in the two clean-clone runs before it, and more than the 200 CPU-minutes that a 2-core machine can give (`signoff/pending`, `ci_cpu_budget`). A second clean-clone run at 3bd33c0, after a change to the measurement code and the documents, gave every figure identical and took 43 minutes 37 s and 317.7 CPU-minutes. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench | from |
 |---|---|---|---|---|---|---|---|

@@ -326,7 +326,7 @@ Every row of the specification is met in CI. The items below are not met and sta
      - quiet only behind the benches' 5 Ohm with no inductance
    * - Stage-1 settling of a forced flip to 1 mV (design)
      - 50 ns at tt, 65 ns at the slowest corner
-     - 49.5 ns at tt with VIN behind 50 Ohm and 20 pF, and 72.9 ns at ss_hot before this change
+     - 49.6, 70.8, 70.8 and 34.9 ns at tt, ss_hot, ss_cold and ff_cold, step bench with ``signoff sim``, VIN behind 50 Ohm and 20 pF
    * - Loop bench operating point from DC (design review)
      - DC at every corner
      - DC at tt, ss_hot and ss_cold, a settled transient at ff_cold

@@ -162,7 +162,7 @@ Four planted faults are run by `signoff run`, each a patch applied to a copy. `t
 - VIN must come from at most 50 Ohm with at least 20 pF at the pin, since a DAC flip of stage 1 draws about 0.4 mA through the input units' lead capacitors. That source costs 0.125 % of ADC gain in the 40 kOhm input.
 - A CI run costs 298.9 CPU-minutes, against the 200 that a 2-core machine can give within CI's two hours. The chain benches stay at the trtol of 1 that the logic bridges force and step at most 0.5 ns, since with 2 ns steps the staircase stopped at an EOC at ff_cold and the EOC latch still changes state within one step at xtrtol 7 (`signoff/pending`, `ci_cpu_budget` and `eoc_step_control`).
 - The flash comparators' hysteresis, 0.08 LSB at the input, turns a residue at a code edge into a whole LSB, as in the step onto stage 1's upper trip point at ff_cold. A step that once read 2 LSB low under a relaxed step control was not reproduced, and its cause is not proven (`signoff/pending`, `trip_point_numerics`).
-- The step bench settled a forced DAC flip of the extracted stage 1 in 51.0 ns at tt and 72.9 ns at ss_hot before this change, against design figures of 50 and 65 ns, and was rerun since only at tt (`signoff/pending`, `stage_settling`).
+- The step bench settles a forced DAC flip of the extracted stage 1 to 1 mV in 49.6 ns at tt and 70.8 ns at ss_hot and ss_cold (`signoff sim` on the final circuit), against design figures of 50 and 65 ns (`signoff/pending`, `stage_settling`).
 - The loop bench reaches a true DC operating point at tt, ss_hot and ss_cold, and at ff_cold only through a settled transient (`signoff/pending`, `loop_operating_point`).
 - Under mismatch the stage-1 hysteresis keeps inside its window by 0.1 mV at ff_cold and 1.5 mV at ss_hot in 30 samples.
 - The model's settling is one first-order time constant a stage, fitted to the median of seven step responses, so its timing near a freeze is rough. Its codes rest on the measured DAC levels, gains, offsets and trip points, which the staircase compares. The model adds no noise, and no `.noise` estimate was made, so its ENOB leaves out thermal noise.

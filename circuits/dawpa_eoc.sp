@@ -104,38 +104,41 @@ cwrs reset vss 5f
 
 * run flop, master open while soc is low
 * eoc and rst_n clear both latches, and eoc also writes the stored nodes directly, so the flop is cleared
-* before the eoc latch may clear, whatever soc does meanwhile
+* before the eoc latch may clear, whatever soc does meanwhile.
+* Hold both stored nodes through weak keeper tgs on large nodes, so that no time step can carry them over.
 xmt1n d socb master vss sg13_lv_nmos w=0.5u l=0.13u                  ; minimum tg
 xmt1p d clk master vdd sg13_lv_pmos w=0.5u l=0.13u                   ; minimum tg
-xmm2n1 masterb master mstack vss sg13_lv_nmos w=0.75u l=0.13u        ; nand3 with eocn and rst_n, three in series
-xmm2n2 mstack eocn mreset vss sg13_lv_nmos w=0.75u l=0.13u           ; nand3 with eocn and rst_n, three in series
-xmm2n3 mreset rst_n vss vss sg13_lv_nmos w=0.75u l=0.13u             ; nand3 with eocn and rst_n, three in series
+xmm2n1 masterb master mstack vss sg13_lv_nmos w=1.5u l=0.13u         ; nand3, takes the slave's charge at the soc edge
+xmm2n2 mstack eocn mreset vss sg13_lv_nmos w=1.5u l=0.13u            ; nand3, takes the slave's charge at the soc edge
+xmm2n3 mreset rst_n vss vss sg13_lv_nmos w=1.5u l=0.13u              ; nand3, takes the slave's charge at the soc edge
 xmm2p1 masterb master vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; minimum nand
 xmm2p2 masterb eocn vdd vdd sg13_lv_pmos w=0.5u l=0.13u              ; minimum nand
 xmm2p3 masterb rst_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u             ; minimum nand
-xmmfn masterf masterb vss vss sg13_lv_nmos w=0.5u l=0.13u            ; keeper as strong as the input tg
-xmmfp masterf masterb vdd vdd sg13_lv_pmos w=1u l=0.13u              ; keeper as strong as the input tg
-xmt2n masterf clk master vss sg13_lv_nmos w=0.5u l=0.13u             ; keeper tg, off while the input tg is on
-xmt2p masterf socb master vdd sg13_lv_pmos w=0.5u l=0.13u            ; keeper tg, off while the input tg is on
+xmmfn masterf masterb vss vss sg13_lv_nmos w=0.5u l=0.13u            ; minimum, drives the weak keeper tg
+xmmfp masterf masterb vdd vdd sg13_lv_pmos w=1u l=0.13u              ; minimum, drives the weak keeper tg
+xmt2n masterf clk master vss sg13_lv_nmos w=0.15u l=8u               ; weak keeper tg, 6 uA at ff_cold
+xmt2p masterf socb master vdd sg13_lv_pmos w=0.15u l=8u              ; weak keeper tg, 6 uA at ff_cold
 xmmc master eoc vss vss sg13_lv_nmos w=0.5u l=0.13u                  ; clears master directly, d is low meanwhile
+xcm master vss cap_cmim w=5u l=5u                                    ; 40 fF, the keeper needs 10 ns to swing it
 cwm master vss 5f
 cwmb masterb vss 5f
 cwmf masterf vss 5f
 
 * run flop, slave open while soc is high
-xmt3n masterb clk slave vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum tg
-xmt3p masterb socb slave vdd sg13_lv_pmos w=0.5u l=0.13u             ; minimum tg
+xmt3n masterb clk slave vss sg13_lv_nmos w=1u l=0.13u                ; twice minimum, writes the slave's 30 fF
+xmt3p masterb socb slave vdd sg13_lv_pmos w=1u l=0.13u               ; twice minimum, writes the slave's 30 fF
 xms2n1 run slave vss vss sg13_lv_nmos w=0.5u l=0.13u                 ; minimum nor
 xms2n2 run eoc vss vss sg13_lv_nmos w=0.5u l=0.13u                   ; minimum nor
 xms2n3 run reset vss vss sg13_lv_nmos w=0.5u l=0.13u                 ; minimum nor
 xms2p1 run slave sstack vdd sg13_lv_pmos w=1.5u l=0.13u              ; nor3 with eoc and reset, three in series
 xms2p2 sstack eoc sreset vdd sg13_lv_pmos w=1.5u l=0.13u             ; nor3 with eoc and reset, three in series
 xms2p3 sreset reset vdd vdd sg13_lv_pmos w=1.5u l=0.13u              ; nor3 with eoc and reset, three in series
-xmsfn slavef run vss vss sg13_lv_nmos w=0.5u l=0.13u                 ; keeper as strong as the input tg
-xmsfp slavef run vdd vdd sg13_lv_pmos w=1u l=0.13u                   ; keeper as strong as the input tg
-xmt4n slavef socb slave vss sg13_lv_nmos w=0.5u l=0.13u              ; keeper tg, off while the input tg is on
-xmt4p slavef clk slave vdd sg13_lv_pmos w=0.5u l=0.13u               ; keeper tg, off while the input tg is on
+xmsfn slavef run vss vss sg13_lv_nmos w=0.5u l=0.13u                 ; minimum, drives the weak keeper tg
+xmsfp slavef run vdd vdd sg13_lv_pmos w=1u l=0.13u                   ; minimum, drives the weak keeper tg
+xmt4n slavef socb slave vss sg13_lv_nmos w=0.15u l=8u                ; weak keeper tg, 6 uA at ff_cold
+xmt4p slavef clk slave vdd sg13_lv_pmos w=0.15u l=8u                 ; weak keeper tg, 6 uA at ff_cold
 xmsc slave eocn vdd vdd sg13_lv_pmos w=1u l=0.13u                    ; clears slave directly, masterb is high meanwhile
+xcs slave vss cap_cmim w=4u l=4u                                     ; 24 fF, the keeper needs 7 ns to swing it
 cws slave vss 5f
 cwr run vss 5f
 cwsf slavef vss 5f
@@ -148,16 +151,17 @@ cwmr mastern vss 5f
 * eoc latch
 * The eoc comparator sets it, and it clears once the delay has run, master reads low and slave reads high.
 * Setting wins over clearing and rst_n over both, so eoc holds until the reset has brought the comparator down.
-xmen1 eocn rst_n estack vss sg13_lv_nmos w=2u l=0.13u                ; in series with set and with hold
-xmen2 estack cmpe vss vss sg13_lv_nmos w=2u l=0.13u                  ; set
-xmen3 estack eoc ehold vss sg13_lv_nmos w=2u l=0.13u                 ; hold, three in series
-xmen4 ehold clearb vss vss sg13_lv_nmos w=2u l=0.13u                 ; hold, three in series
-xmep1 eocn rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u                   ; rst_n clears
-xmep2 eocn cmpe eclear vdd sg13_lv_pmos w=2u l=0.13u                 ; clear, two in series
-xmep3 eclear eoc vdd vdd sg13_lv_pmos w=2u l=0.13u                   ; clear, two in series
-xmep4 eclear clearb vdd vdd sg13_lv_pmos w=2u l=0.13u                ; clear, two in series
+* Hold the state through a weak keeper on a large node, so that no time step can carry it over by itself.
+xmes1 eocn cmpe estack vss sg13_lv_nmos w=2u l=0.13u                 ; set, two in series
+xmes2 estack rst_n vss vss sg13_lv_nmos w=2u l=0.13u                 ; set, two in series
+xmec1 eocn cmpe eclear vdd sg13_lv_pmos w=2u l=0.13u                 ; clear once the comparator is low, two in series
+xmec2 eclear clearb vdd vdd sg13_lv_pmos w=2u l=0.13u                ; clear once the comparator is low, two in series
+xmer eocn rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u                    ; rst_n clears
+xmekn eocn eoc vss vss sg13_lv_nmos w=0.15u l=8u                     ; weak keeper, 5 uA at ff_cold
+xmekp eocn eoc vdd vdd sg13_lv_pmos w=0.15u l=8u                     ; weak keeper, 1 uA at ff_cold
 xmeocn eoc eocn vss vss sg13_lv_nmos w=1u l=0.13u                    ; bridge, flop clears, delay and busy gates
 xmeocp eoc eocn vdd vdd sg13_lv_pmos w=2u l=0.13u                    ; bridge, flop clears, delay and busy gates
+xcen eocn vss cap_cmim w=5u l=5u                                     ; 40 fF, the keeper needs 10 ns to swing it
 cwen eocn vss 5f
 
 * eoc width

@@ -90,7 +90,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vdd soc busy eoc fz1 fz2 fz3 fz4 fz5 fz6 fzq valid vrefl
-tran 0.1n 4600n uic
+tran 2n 4600n 0 0.5n uic
 wrdata eoc.txt v(vdd) v(soc) v(busy) v(eoc) v(fz1) v(fz2) v(fz3) v(fz4) v(fz5) v(fz6) v(fzq) v(valid) v(vrefl)
 rusage totalcputime
 .endc

@@ -159,6 +159,8 @@ Six attempts on the step control failed. Setting xtrtol to 7 stopped two stairca
 
 What was cut instead: the conversion bench's ramp runs at 0.15 mV/ns only across the two windows that hold the four trip points at every corner and at 1 mV/ns between them, and the measurement fails when a trip point lies outside those windows. The gain bench takes 5 ns steps in its settled holds, which gave the same gain figures to four digits at 66 % of the CPU time. A shorter hysteresis step (2 ns) read 0.13 mV less at ss_hot, 2.7 mV from the limit, so the hysteresis bench keeps 0.5 ns. The budget is not met and stays in signoff/pending with the figure of the last CI run.
 
+Once the EOC block no longer depended on the step, the conversion bench ran under both step controls at the four corners (the decks of `make stepcontrol`, through `signoff sim`). Under xtrtol 7 with a 1 ns step the four corners took 71.8 CPU-minutes against 126.6, a factor of 1.76. Every trip-point slot's code agreed within 1 LSB. At ff_cold, on stage 2's lower trip point, stage 6 froze at 0 under trtol 1 and at +1 under xtrtol 7, because its input lay on its 0.675 V trip and 4.5 mV apart between the two runs. The flash took up the difference, and both codes read 146. The chain moves to the relaxed control only where the frozen decisions agree as well, so the chain benches stay at trtol 1.
+
 Real-number model too slow
 --------------------------
 
@@ -212,7 +214,11 @@ The first EOC latch kept the 20 um reset switch and the clamp that discharged th
 EOC latch at a coarse time step
 -------------------------------
 
-With the EOC latch and its delay, the eoc bench gives exactly one EOC and one code for each accepted start at trtol 1 at every corner. Under xtrtol 7 with a 1 ns maximum step at ff_cold it stopped with timestep too small at the first EOC, and without the bench's reader bridge on EOC it ran through with one 0.11 ns runt EOC, one double EOC and one start with no EOC. In each case the run flop or the EOC latch changed state within one 0.4 ns step with no input that sets it, so the discretised equations landed in the latch's other state. Resetting the ramp at EOC instead of after the delay failed the same way. This is not mended, and the chain benches stay at trtol 1.
+With the EOC latch and its delay, the eoc bench gives exactly one EOC and one code for each accepted start at trtol 1 at every corner. Under xtrtol 7 with a 1 ns maximum step at ff_cold it stopped with timestep too small at the first EOC, and without the bench's reader bridge on EOC it ran through with one 0.11 ns runt EOC, one double EOC and one start with no EOC. In each case the run flop or the EOC latch changed state within one 0.4 ns step with no input that sets it, so the discretised equations landed in the latch's other state. Resetting the ramp at EOC instead of after the delay failed the same way.
+
+Both state elements held their state through keepers as strong as their write paths on nodes of about 5 fF, so a keeper could swing its node within one step, and one step could land the element in either state. The new EOC latch alone missed 6 of 8 EOCs at ff_cold, and the new run flop alone still gave a 0.11 ns runt EOC, so both needed the change. The run flop's keeper gates and the EOC latch's keeper are now 0.15 um by 8 um (about 6 uA at ff_cold), and the stored nodes carry 24 to 40 fF of MIM, so a keeper needs 7 to 15 ns to swing its node while set and clear stay strong. The eoc bench then gives exactly one EOC and one VALID for each accepted start at every corner, both at trtol 1 and under xtrtol 7 with a 1 ns step, with every freeze and EOC within 0.5 ns of its time before. Under xtrtol 7 with a 2 ns step the bench still stops at ff_cold with timestep too small, cause unrecorded, at 1.479 us, so the chain benches keep their 0.5 ns step.
+
+The first sizing put 40 fF on the slave behind a minimum write gate, and its charge flowed back into the master's NAND at the SOC edge, which started the ramp 0.6 ns late at tt. The slave now has 24 fF, a write gate of twice the minimum and a NAND pull-down of 1.5 um, which leaves 0.2 ns.
 
 Extracted netlist named by the configuration that makes it
 ----------------------------------------------------------

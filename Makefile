@@ -63,6 +63,7 @@ review: logic extracted
 		signoff sim signoff/dawpa.toml gate --corner $$corner; \
 		signoff sim signoff/dawpa.toml step --corner $$corner; \
 		signoff sim signoff/dawpa.toml references --corner $$corner; \
+		signoff sim signoff/dawpa.toml refbuf --corner $$corner; \
 	done
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI

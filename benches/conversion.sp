@@ -17,8 +17,9 @@ rrefhl vrefh_s vrefh_lad 5
 * ramp with the latches open, 0.15 mV/ns across a window around each trip point and 1 mV/ns between them,
 * then eight slots of 450 ns, each a step with a start of conversion and 100 ns at the low end before the next slot
 * a moving input costs about 17 time points a ns, so the windows are only as wide as the corners need
-vramp ramp 0 pwl(0 0.505 250n 0.505 277n 0.532 423.7n 0.554 432.7n 0.563 572.7n 0.584 622.7n 0.634 782.7n 0.658
-+ 807.7n 0.683 947.7n 0.704)
+* the ramp waits until 750 ns, since the reference buffers settle from the supply ramp until about 650 ns at ss_hot
+vramp ramp 0 pwl(0 0.505 750n 0.505 777n 0.532 923.7n 0.554 932.7n 0.563 1072.7n 0.584 1122.7n 0.634 1282.7n 0.658
++ 1307.7n 0.683 1447.7n 0.704)
 vwramp wramp 0 pwl(0 1 1650n 1 1651n 0)
 vwlow wlow 0 pwl(0 0 1650n 0 1651n 1 1800n 1 1801n 0 2150n 0 2151n 1 2700n 1 2701n 0
 + 3050n 0 3051n 1 3150n 1 3151n 0 3500n 0 3501n 1 3600n 1 3601n 0 3950n 0 3951n 1 4050n 1 4051n 0

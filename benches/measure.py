@@ -100,7 +100,7 @@ def supply_half(table):
     return column(table, "v(vdd)")[-1] / 2
 
 
-STAIRCASE = {"first": 780e-9, "period": 400e-9, "count": 16, "step": 15, "offset": 8}
+STAIRCASE = {"first": 1180e-9, "period": 400e-9, "count": 16, "step": 15, "offset": 8}
 
 
 def sampled_codes(table, first, period, count):
@@ -584,7 +584,7 @@ def report(bench):
             print(f"{net[2:-1]}_delay_ns = {latest[net] * 1e9:.2f}")
         print(f"vrefl_excursion_mv = {kick * 1e3:.2f}")
     elif bench == "power":
-        print(f"supply_mw = {average_power(read_table(table_path('power')), 400e-9, 2400e-9) * 1e3:.4f}")
+        print(f"supply_mw = {average_power(read_table(table_path('power')), 900e-9, 2900e-9) * 1e3:.4f}")
     else:
         raise MeasureError(f"no bench called {bench}")
 

@@ -12,11 +12,12 @@ vrefh vrefh_s 0 0.9
 rrefh vrefh_s vrefh 5
 rrefll vrefl_s vrefl_lad 5
 rrefhl vrefh_s vrefh_lad 5
-vin vin_s 0 pwl(0 0.36 900n 0.36 901n 0.52 1400n 0.52 1401n 0.68 1900n 0.68 1901n 0.84)
+* four conversions from 900 ns, once the reference buffers have settled from the supply ramp
+vin vin_s 0 pwl(0 0.36 1400n 0.36 1401n 0.52 1900n 0.52 1901n 0.68 2400n 0.68 2401n 0.84)
 * vin source as the datasheet states it, at most 50 Ohm with at least 20 pF at the pin
 rin vin_s vin 50
 cvin vin 0 20p
-vsoc soc 0 pulse(0 {vdd} 410n 1n 1n 50n 500n)
+vsoc soc 0 pulse(0 {vdd} 910n 1n 1n 50n 500n)
 * reset pulse at 250 ns as in the staircase, since an edge at 150 ns stopped a chain at ss_hot
 vrst rst_n 0 pwl(0 0 100n {vdd} 250n {vdd} 251n 0 300n 0 301n {vdd})
 
@@ -33,7 +34,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save i(vdd) vdd
-tran 2n 2400n 0 0.5n uic
+tran 2n 2900n 0 0.5n uic
 wrdata power.txt i(vdd) v(vdd)
 rusage totalcputime
 .endc

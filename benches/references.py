@@ -1,4 +1,4 @@
-"""Figures of the reference bench: idle comparator edges, the DAC references at every freeze, VREFL after EOC,
+"""Figures of the reference bench: idle comparator edges, the buffered DAC references at every freeze, VREFL_LAD after EOC,
 and the codes of a short staircase corrected from the raw frozen bits."""
 
 import os
@@ -10,13 +10,16 @@ from measure import MeasureError  # noqa: E402
 
 LSB = measure.LSB
 REFERENCES = {"vrefl": 0.3, "vcm": 0.6, "vrefh": 0.9}
+# the stages take their references behind the buffers, and the ramp resets into the ladder pair's pin
+COLUMNS = {name: f"v(xadc.{name}_buffered)" for name in REFERENCES}
+RAMP_PIN = "v(vrefl_lad)"
 FREEZES = ["fz1", "fz2", "fz3", "fz4", "fz5", "fz6", "fzq"]
 STAGES = 6
 # the freeze latches are transparent in idle, so their outputs carry every comparator edge
 COMPARATORS = [f"v({bit}{k})" for k in range(1, STAGES + 1) for bit in "hl"]
 # the deck's schedule: a constant input from 400 ns to the first start, then a start 10 ns after every step
-BENCH = {"idle": 500e-9, "starts": [700.5e-9, 1110.5e-9, 1510.5e-9, 1910.5e-9],
-         "ends": [1100e-9, 1500e-9, 1900e-9, 2300e-9], "quiet": 50e-9, "excursion": 100e-9}
+BENCH = {"idle": 900e-9, "starts": [1100.5e-9, 1510.5e-9, 1910.5e-9, 2310.5e-9],
+         "ends": [1500e-9, 1900e-9, 2300e-9, 2700e-9], "quiet": 50e-9, "excursion": 100e-9}
 
 
 def correct(decisions, flash):
@@ -73,7 +76,7 @@ def bits_at(table, at, half):
 
 
 def conversion(table, start, end, half, excursion):
-    """One conversion: freeze times, references there, the code from the bits at EOC, VREFL after EOC."""
+    """One conversion: freeze times, references there, the code from the bits at EOC, VREFL_LAD after EOC."""
     time = measure.column(table, "time")
     freezes = {}
     for name in FREEZES:
@@ -94,10 +97,10 @@ def conversion(table, start, end, half, excursion):
     weights = sensitivity(decisions)
     errors = {}
     for name, nominal in REFERENCES.items():
-        values = measure.column(table, f"v({name})")
+        values = measure.column(table, COLUMNS[name])
         errors[name] = [measure.value_at(time, values, freezes[f]) - nominal for f in FREEZES]
     referred = [sum(weights[name] * errors[name][index] for name in REFERENCES) / LSB for index in range(len(FREEZES))]
-    vrefl = measure.column(table, "v(vrefl)")
+    vrefl = measure.column(table, RAMP_PIN)
     base = measure.value_at(time, vrefl, eoc)
     stop = min(end, eoc + excursion)
     swing = max([abs(v - base) for t, v in zip(time, vrefl) if eoc <= t <= stop] or [0.0])
@@ -138,13 +141,13 @@ def report(table):
                              for ref in REFERENCES)
             print(f"  {name} at {(row['freezes'][name] - row['start']) * 1e9:6.1f} ns {parts}"
                   f" together {row['referred'][position]:+.3f} LSB")
-        print(f"  eoc at {(row['eoc'] - row['start']) * 1e9:.1f} ns, vrefl moves {row['vrefl_swing'] * 1e3:.3f} mV after it")
+        print(f"  eoc at {(row['eoc'] - row['start']) * 1e9:.1f} ns, vrefl_lad moves {row['vrefl_swing'] * 1e3:.3f} mV after it")
     quiet = " ".join(f"{a * 1e9:.0f}-{b * 1e9:.0f}" for a, b in windows)
     print(f"idle windows {quiet} ns")
     print(f"idle_edges = {edges_found}")
     print(f"reference_error_mv = {max(abs(e) for row in rows for es in row['errors'].values() for e in es) * 1e3:.3f}")
     print(f"reference_error_lsb = {max(abs(row['referred'][-1]) for row in rows):.3f}")
-    print(f"vrefl_excursion_mv = {max(row['vrefl_swing'] for row in rows) * 1e3:.3f}")
+    print(f"vrefl_lad_excursion_mv = {max(row['vrefl_swing'] for row in rows) * 1e3:.3f}")
     print(f"code_error_lsb = {max(abs(row['code'] - row['ideal']) for row in rows)}")
 
 

@@ -31,18 +31,19 @@ cpadhl vrefh_lad 0 1p
 * 0.8 V held through the idle window (stage 1 at d = +1, stage 2's input near its lower trip),
 * then steps to codes 160 and 96 beside stage 1's trips at 0.675 and 0.525 V, and to code 40
 vin vin_s 0 pwl(0 0.8
-+ 1100n 0.8 1101n {0.3+160.5*lsb}
-+ 1500n {0.3+160.5*lsb} 1501n {0.3+96.5*lsb}
-+ 1900n {0.3+96.5*lsb} 1901n {0.3+40.5*lsb} )
++ 1500n 0.8 1501n {0.3+160.5*lsb}
++ 1900n {0.3+160.5*lsb} 1901n {0.3+96.5*lsb}
++ 2300n {0.3+96.5*lsb} 2301n {0.3+40.5*lsb} )
 * vin source as the datasheet states it, at most 50 Ohm with at least 20 pF at the pin
 rin vin_s vin 50
 cvin vin 0 20p
 
-* idle from 500 to 700 ns, once the chain has settled from the supply ramp, then a start 10 ns after every step
-vsoc soc 0 pwl(0 0 700n 0 701n {vdd} 751n {vdd} 752n 0
-+ 1110n 0 1111n {vdd} 1161n {vdd} 1162n 0
+* idle from 900 to 1100 ns, then a start 10 ns after every step; the reference buffers and the stages settle
+* from the supply ramp until about 780 ns at ss_hot, so an earlier window counted start-up edges
+vsoc soc 0 pwl(0 0 1100n 0 1101n {vdd} 1151n {vdd} 1152n 0
 + 1510n 0 1511n {vdd} 1561n {vdd} 1562n 0
-+ 1910n 0 1911n {vdd} 1961n {vdd} 1962n 0)
++ 1910n 0 1911n {vdd} 1961n {vdd} 1962n 0
++ 2310n 0 2311n {vdd} 2361n {vdd} 2362n 0)
 vrst rst_n 0 pwl(0 0 100n {vdd} 250n {vdd} 251n 0 300n 0 301n {vdd})
 
 xadc vin vrefl vcm vrefh vrefl_lad vrefh_lad soc rst_n busy eoc h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3 vdd 0 dawpa_adc
@@ -58,11 +59,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save vdd vin vrefl vcm vrefh vrefl_lad vrefh_lad busy eoc
+save vdd vin xadc.vrefl_buffered xadc.vcm_buffered xadc.vrefh_buffered vrefl_lad busy eoc
 + h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3
 + xadc.fz1 xadc.fz2 xadc.fz3 xadc.fz4 xadc.fz5 xadc.fz6 xadc.fzq
-tran 2n 2300n uic
-wrdata references.txt v(vdd) v(vin) v(vrefl) v(vcm) v(vrefh) v(vrefl_lad) v(vrefh_lad) v(busy) v(eoc)
+tran 2n 2700n uic
+wrdata references.txt v(vdd) v(vin) v(xadc.vrefl_buffered) v(xadc.vcm_buffered) v(xadc.vrefh_buffered) v(vrefl_lad) v(busy) v(eoc)
 + v(h1) v(h2) v(h3) v(h4) v(h5) v(h6) v(l1) v(l2) v(l3) v(l4) v(l5) v(l6) v(q1) v(q2) v(q3)
 + v(xadc.fz1) v(xadc.fz2) v(xadc.fz3) v(xadc.fz4) v(xadc.fz5) v(xadc.fz6) v(xadc.fzq)
 rusage totalcputime

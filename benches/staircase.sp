@@ -19,22 +19,23 @@ rrefhl vrefh_s vrefh_lad 5
 * 400 ns a level: 10 ns to the start, about 300 ns of conversion at ss_hot, then the reset
 vin vin_s 0 pwl(
 + 0 {0.3+8.5*lsb}
-+ 800n {0.3+8.5*lsb} 801n {0.3+23.5*lsb} 1200n {0.3+23.5*lsb} 1201n {0.3+38.5*lsb}
-+ 1600n {0.3+38.5*lsb} 1601n {0.3+53.5*lsb} 2000n {0.3+53.5*lsb} 2001n {0.3+68.5*lsb}
-+ 2400n {0.3+68.5*lsb} 2401n {0.3+83.5*lsb} 2800n {0.3+83.5*lsb} 2801n {0.3+98.5*lsb}
-+ 3200n {0.3+98.5*lsb} 3201n {0.3+113.5*lsb} 3600n {0.3+113.5*lsb} 3601n {0.3+128.5*lsb}
-+ 4000n {0.3+128.5*lsb} 4001n {0.3+143.5*lsb} 4400n {0.3+143.5*lsb} 4401n {0.3+158.5*lsb}
-+ 4800n {0.3+158.5*lsb} 4801n {0.3+173.5*lsb} 5200n {0.3+173.5*lsb} 5201n {0.3+188.5*lsb}
-+ 5600n {0.3+188.5*lsb} 5601n {0.3+203.5*lsb} 6000n {0.3+203.5*lsb} 6001n {0.3+218.5*lsb}
-+ 6400n {0.3+218.5*lsb} 6401n {0.3+233.5*lsb} )
++ 1200n {0.3+8.5*lsb} 1201n {0.3+23.5*lsb} 1600n {0.3+23.5*lsb} 1601n {0.3+38.5*lsb}
++ 2000n {0.3+38.5*lsb} 2001n {0.3+53.5*lsb} 2400n {0.3+53.5*lsb} 2401n {0.3+68.5*lsb}
++ 2800n {0.3+68.5*lsb} 2801n {0.3+83.5*lsb} 3200n {0.3+83.5*lsb} 3201n {0.3+98.5*lsb}
++ 3600n {0.3+98.5*lsb} 3601n {0.3+113.5*lsb} 4000n {0.3+113.5*lsb} 4001n {0.3+128.5*lsb}
++ 4400n {0.3+128.5*lsb} 4401n {0.3+143.5*lsb} 4800n {0.3+143.5*lsb} 4801n {0.3+158.5*lsb}
++ 5200n {0.3+158.5*lsb} 5201n {0.3+173.5*lsb} 5600n {0.3+173.5*lsb} 5601n {0.3+188.5*lsb}
++ 6000n {0.3+188.5*lsb} 6001n {0.3+203.5*lsb} 6400n {0.3+203.5*lsb} 6401n {0.3+218.5*lsb}
++ 6800n {0.3+218.5*lsb} 6801n {0.3+233.5*lsb} )
 * vin source as the datasheet states it, at most 50 Ohm with at least 20 pF at the pin
 rin vin_s vin 50
 cvin vin 0 20p
 
-* start of conversion 10 ns after each step, reset pulse at the start
+* start of conversion 10 ns after each step, the first level held 800 ns, since the reference buffers
+* settle from the supply ramp until about 650 ns at ss_hot
 * pulse the reset at 250 ns, since an edge at 150 ns stopped the chain at ss_hot with timestep too small,
 * and keep its falling edge, which the logic's asynchronous reset needs in simulation
-vsoc soc 0 pulse(0 {vdd} 410n 1n 1n 50n 400n)
+vsoc soc 0 pulse(0 {vdd} 810n 1n 1n 50n 400n)
 vrst rst_n 0 pwl(0 0 100n {vdd} 250n {vdd} 251n 0 300n 0 301n {vdd})
 
 xadc vin vrefl vcm vrefh vrefl_lad vrefh_lad soc rst_n busy eoc h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3 vdd 0 dawpa_adc
@@ -62,7 +63,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vin c0 c1 c2 c3 c4 c5 c6 c7 valid vdd
-tran 2n 6.8u 0 0.5n uic
+tran 2n 7.2u 0 0.5n uic
 wrdata staircase.txt v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(valid) v(vdd) v(vin)
 rusage totalcputime
 .endc

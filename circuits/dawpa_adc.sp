@@ -4,17 +4,23 @@ xbias ib1 ib2 ib3 ib4 ib5 ib6 ibf ibe vdd vss dawpa_bias
 * the ladder, the eoc divider and the ramp string take their own reference pins
 xladder vrefl_lad vrefh_lad t375 t450 t525 t600 t675 t750 t825 vss dawpa_ladder
 
-xstage1 vin r1 r1 vrefl vcm vrefh t675 t525 fz1 h1 l1 ib1 vdd vss dawpa_stage1
-xstage2 r1 r2 r2 vrefl vcm vrefh t675 t525 fz2 h2 l2 ib2 vdd vss dawpa_stage
-xstage3 r2 r3 r3 vrefl vcm vrefh t675 t525 fz3 h3 l3 ib3 vdd vss dawpa_stage
-xstage4 r3 r4 r4 vrefl vcm vrefh t675 t525 fz4 h4 l4 ib4 vdd vss dawpa_stage
-xstage5 r4 r5 r5 vrefl vcm vrefh t675 t525 fz5 h5 l5 ib5 vdd vss dawpa_stage
-xstage6 r5 r6 r6 vrefl vcm vrefh t675 t525 fz6 h6 l6 ib6 vdd vss dawpa_stage
+xstage1 vin r1 r1 vrefl_buffered vcm_buffered vrefh_buffered t675 t525 fz1 h1 l1 ib1 vdd vss dawpa_stage1
+xstage2 r1 r2 r2 vrefl_buffered vcm_buffered vrefh_buffered t675 t525 fz2 h2 l2 ib2 vdd vss dawpa_stage
+xstage3 r2 r3 r3 vrefl_buffered vcm_buffered vrefh_buffered t675 t525 fz3 h3 l3 ib3 vdd vss dawpa_stage
+xstage4 r3 r4 r4 vrefl_buffered vcm_buffered vrefh_buffered t675 t525 fz4 h4 l4 ib4 vdd vss dawpa_stage
+xstage5 r4 r5 r5 vrefl_buffered vcm_buffered vrefh_buffered t675 t525 fz5 h5 l5 ib5 vdd vss dawpa_stage
+xstage6 r5 r6 r6 vrefl_buffered vcm_buffered vrefh_buffered t675 t525 fz6 h6 l6 ib6 vdd vss dawpa_stage
 xflash r6 t450 t600 t750 fzq q1 q2 q3 ibf vdd vss dawpa_flash
 xeoc soc rst_n busy eoc fz1 fz2 fz3 fz4 fz5 fz6 fzq vrefl_lad vrefh_lad ibe vdd vss dawpa_eoc
 
-* decoupling of the dac references beside the muxes
-xdecap vrefl vcm vrefh vss dawpa_decap
+* buffers of the dac references, so that the pins carry only a gate current and the board's source
+* resistance and bond wire no longer reach the stages; they mirror the flash's bias line
+xbuffer_low vrefl vrefl_buffered ibf vdd vss dawpa_refbuf_low
+xbuffer_mid vcm vcm_buffered ibf vdd vss dawpa_refbuf
+xbuffer_high vrefh vrefh_buffered ibf vdd vss dawpa_refbuf sense=15 shunt=27 wsense=75u lsense=0.3u wshunt=27u lshunt=0.13u wshift=4u lshift=4u
+
+* decoupling of the buffered references beside the muxes
+xdecap vrefl_buffered vcm_buffered vrefh_buffered vss dawpa_decap
 
 * wiring inside the blocks that are not drawn, and between blocks
 .include dawpa_wires.sp
@@ -62,4 +68,7 @@ cw41 ibe vss 20f
 cw42 busy vss 20f
 cw43 eoc vss 20f
 cw44 vin vss 20f
+cw45 vrefl vss 20f
+cw46 vcm vss 20f
+cw47 vrefh vss 20f
 .ends

@@ -20,7 +20,7 @@ def test_committed_deck_is_current():
 
 def test_stimulus_holds_each_level_400_ns():
     text = levels.stimulus([0.4, 0.5, 0.6])
-    assert "800n 0.4 801n 0.5" in text and "1200n 0.5 1201n 0.6" in text
+    assert "1200n 0.4 1201n 0.5" in text and "1600n 0.5 1601n 0.6" in text
     assert text.rstrip().endswith(")")
 
 

@@ -91,11 +91,11 @@ EOC_DELAY = 230e-9
 BUSY_DELAY = 260e-9
 
 
-def synthetic(vrefl_error=None, code_offset=None, idle_glitch=None, stop=2300e-9, busy_falls=True):
+def synthetic(vrefl_error=None, code_offset=None, idle_glitch=None, stop=2700e-9, busy_falls=True):
     vrefl_error = vrefl_error or {}
     code_offset = code_offset or {}
     times = [k * 0.5e-9 for k in range(int(round(stop / 0.5e-9)) + 1)]
-    names = (["v(vdd)", "v(vin)", "v(vrefl)", "v(vcm)", "v(vrefh)", "v(busy)", "v(eoc)"]
+    names = (["v(vdd)", "v(vin)", "v(xadc.vrefl_buffered)", "v(xadc.vcm_buffered)", "v(xadc.vrefh_buffered)", "v(vrefl_lad)", "v(busy)", "v(eoc)"]
              + [f"v(h{k})" for k in range(1, 7)] + [f"v(l{k})" for k in range(1, 7)] + ["v(q1)", "v(q2)", "v(q3)"]
              + [f"v(xadc.{name})" for name in references.FREEZES])
     table = {"time": times}
@@ -112,9 +112,10 @@ def synthetic(vrefl_error=None, code_offset=None, idle_glitch=None, stop=2300e-9
         table["v(vdd)"].append(VDD)
         table["v(vin)"].append(vin)
         error = vrefl_error.get(index, 0.0) if running and t >= start + FREEZE_DELAY[0] - 5e-9 else 0.0
-        table["v(vrefl)"].append(0.3 + error)
-        table["v(vcm)"].append(0.6)
-        table["v(vrefh)"].append(0.9)
+        table["v(xadc.vrefl_buffered)"].append(0.3 + error)
+        table["v(vrefl_lad)"].append(0.3)
+        table["v(xadc.vcm_buffered)"].append(0.6)
+        table["v(xadc.vrefh_buffered)"].append(0.9)
         busy = running and (t < start + BUSY_DELAY or not busy_falls)
         table["v(busy)"].append(VDD * busy)
         table["v(eoc)"].append(VDD * (running and start + EOC_DELAY <= t < start + EOC_DELAY + 10e-9))
@@ -144,11 +145,11 @@ def test_report_of_a_clean_run(capsys):
     assert found["idle_edges"] == 0
     assert found["code_error_lsb"] == 0
     assert found["reference_error_mv"] == pytest.approx(0, abs=1e-9)
-    assert found["vrefl_excursion_mv"] == pytest.approx(0, abs=1e-9)
+    assert found["vrefl_lad_excursion_mv"] == pytest.approx(0, abs=1e-9)
 
 
 def test_report_counts_an_idle_glitch(capsys):
-    references.report(synthetic(idle_glitch=550e-9))
+    references.report(synthetic(idle_glitch=950e-9))
     assert figures(capsys)["idle_edges"] == 2
 
 
@@ -201,3 +202,23 @@ def test_report_fails_on_a_garbled_file(tmp_path):
     path.write_text("time v(vdd)\n0 1.2\n1e-9 nan\n")
     with pytest.raises(MeasureError):
         references.report(measure.read_table(str(path)))
+
+
+@pytest.mark.parametrize("first, second", [(4e-3, -7e-3), (-7e-3, 4e-3)])
+def test_report_takes_the_largest_ramp_pin_excursion(capsys, first, second):
+    table = synthetic()
+    for index, step in ((0, first), (2, second)):
+        kick = STARTS[index] + EOC_DELAY + 20e-9
+        table["v(vrefl_lad)"] = [v + step * (kick <= t < kick + 5e-9) for t, v in zip(table["time"], table["v(vrefl_lad)"])]
+    references.report(table)
+    assert figures(capsys)["vrefl_lad_excursion_mv"] == pytest.approx(7.0, rel=1e-6)
+
+
+def test_report_reads_the_buffered_references(capsys):
+    table = synthetic()
+    table["v(vcm)"] = [0.7] * len(table["time"])
+    references.report(table)
+    assert figures(capsys)["reference_error_mv"] == pytest.approx(0, abs=1e-9)
+    del table["v(xadc.vcm_buffered)"]
+    with pytest.raises(references.MeasureError):
+        references.report(table)

@@ -29,11 +29,11 @@ def draw(seed=SEED, count=COUNT):
 
 
 def stimulus(levels):
-    """The staircase's held-level source with the same times, 400 ns a level."""
+    """The staircase's held-level source with the same times, the first level 800 ns and the others 400 ns."""
     lines = [f"vin vin_s 0 pwl(", f"+ 0 {levels[0]}"]
     points = []
     for index in range(1, len(levels)):
-        edge = 400 * (index + 1)
+        edge = 400 * (index + 2)
         points.append(f"{edge}n {levels[index - 1]} {edge + 1}n {levels[index]}")
     for first in range(0, len(points), 2):
         lines.append("+ " + " ".join(points[first:first + 2]))

@@ -29,7 +29,7 @@ Ports
    * - VREFL, VCM, VREFH
      - in
      - 0.3, 0.6, 0.9 V
-     - DAC references, 25 pF each inside the IP
+     - DAC references, each into an on-chip buffer with 50 pF on its output
    * - VREFL_LAD, VREFH_LAD
      - in
      - 0.3, 0.9 V
@@ -82,15 +82,15 @@ Each pin needs a source under which the figures of this datasheet hold. The tabl
      - staircase, conversion and power benches in CI, step bench at tt
      - a DAC flip of stage 1 draws about 0.4 mA through the input units' lead capacitors, so VIN dips 4.5 mV behind 10 Ohm, 33 mV behind 100 Ohm and 70 mV behind 1 kOhm with no capacitor, and 2.7 mV at the stated source, back within 0.1 mV after 39 ns
    * - VREFL, VCM, VREFH
-     - at most 5 Ohm, with no series inductance
-     - every chain bench in CI
-     - behind 200 Ohm and 2 nH the idle chain chatters (reference bench at tt), and behind 5 Ohm and 2 nH the reference bench counted 1 and 6 comparator edges in idle at tt and ss_hot and stopped with timestep too small at ss_cold and ff_cold
+     - at most 200 Ohm, with 2 nH and 1 pF at the pin
+     - reference bench at the four corners (signoff sim at 1cf0e75 before the bench read the buffered nets), chain benches in CI behind 5 Ohm
+     - the pins drive only the buffers' inputs behind a 20 kOhm and 2 pF filter, and the reference bench counted no comparator edge in idle at any corner behind 200 Ohm and 2 nH
    * - VREFL_LAD, VREFH_LAD
      - at most 5 Ohm
      - every chain bench in CI; the EOC block alone behind 200 Ohm, 2 nH and 1 pF (eoc bench in CI)
      - the ladder's taps set every comparator threshold, so their pins carry a static 37 uA only
 
-A DAC flip draws about 0.35 pC from the reference that it selects. Behind a source resistance R, the reference's error has an area of Q R whatever the capacitance inside, and the error reaches the stage that flipped through every earlier stage at d = 0 with a gain of up to 19, so the DAC references must come from a stiff source such as an on-chip buffer with its own decoupling.
+A DAC flip draws about 0.35 pC from the reference that it selects, and the error it leaves reaches the stage that flipped through every earlier stage at d = 0 with a gain of up to 19. Each DAC reference is therefore driven by a buffer inside the IP, whose output impedance is 16 to 29 Ohm up to 100 MHz with its decoupling (buffer bench, schematic), and whose systematic error is at most 0.65 mV (VREFH at ss_hot). Under mismatch the buffers' offsets are about 0.8 to 1.5 mV sigma (five samples at tt, schematic), with no trim. The buffered references settle about 650 ns after a 100 ns supply ramp at ss_hot, so the first conversion must start no earlier than 1 us after the supply is up.
 
 Timing
 ------
@@ -323,7 +323,7 @@ Every row of the specification is met in CI. The items below are not met and sta
      - 298.9 CPU-minutes, 41 minutes on 8 cores
    * - Idle chain behind a board reference source
      - no comparator edge in idle behind 200 Ohm and 2 nH
-     - quiet only behind the benches' 5 Ohm with no inductance
+     - no edge at any corner with the reference buffers (signoff sim); buffer offsets under mismatch and start-up open
    * - Stage-1 settling of a forced flip to 1 mV (design)
      - 50 ns at tt, 65 ns at the slowest corner
      - 49.6, 70.8, 70.8 and 34.9 ns at tt, ss_hot, ss_cold and ff_cold, step bench with ``signoff sim``, VIN behind 50 Ohm and 20 pF

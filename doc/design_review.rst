@@ -115,8 +115,8 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - FL8
      - Behind 200 Ohm, 2 nH and a 1 pF pad on each reference, the idle chain with VIN held at 0.8 V chatters, with VCM swinging from 406 to 721 mV.
      - high
-     - Each DAC reference has 25 pF of MIM inside the IP (dawpa_decap) and the mux breaks before it makes. This does not cure the chatter, and neither did the op-amps and shunts on a quiet 0.6 V tap or 100 pF a reference (doc/failures.rst). A DAC flip's error on a shared reference has an area of Q R whatever the capacitance, and reaches the stage that flipped through every earlier stage at d = 0. The references need a source of about 5 Ohm, which the datasheet states, and a reference buffer or a reference for each stage is later work (signoff/pending, reference_source).
-     - reference bench (make references at 200 Ohm, signoff sim at 5, 20 and 50 Ohm), recorded in doc/failures.rst and the pending list
+     - Each DAC reference is driven by its own buffer inside the IP (dawpa_refbuf, dawpa_refbuf_low), a flipped voltage follower under a slow error amplifier, with 50 pF behind 12 Ohm on each buffered net, and the mux breaks before it makes. The pins carry only a gate current. Decoupling alone, the op-amps and shunts on a quiet tap, and 100 pF a reference did not cure the chatter (doc/failures.rst). The buffers' offsets under mismatch, their start-up and their impedance at ss_cold stay open (signoff/pending, reference_source).
+     - reference bench behind 200 Ohm, 2 nH and 1 pF at the four corners (signoff sim, 0 idle edges at each), buffer bench benches/refbuf.sp (make review)
    * - FL9
      - Two KLayout runs that start together share the kit's fixed file in the temporary folder, so the clean-clone CI failed on a planted fault's build.
      - high
@@ -125,7 +125,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - FL10
      - A staircase deck with other levels stopped at ff_cold with timestep too small at an EOC.
      - high
-     - EOC is a latch with a defined width (AR1). The second level set (benches/levels.sp) and the staircase still stopped at ff_cold at the EOC of their sixth conversion, where the EOC comparator decided within one 2 ns step. The chain benches now step at most 0.5 ns, and the second level set runs through at every corner. The EOC block itself is not yet independent of the step (signoff/pending, eoc_step_control).
+     - EOC is a latch with a defined width (AR1). The second level set (benches/levels.sp) and the staircase still stopped at ff_cold at the EOC of their sixth conversion, where the EOC comparator decided within one 2 ns step. The chain benches now step at most 0.5 ns, and the second level set runs through at every corner. The run flop and the EOC latch now hold their state through weak keepers on 24 to 40 fF, and the eoc bench gives one EOC and one VALID for each accepted start at every corner under xtrtol 7 with a 1 ns step as well. At a 2 ns step it still stops at ff_cold (signoff/pending, eoc_step_control).
      - make levels at every corner, recorded in doc/levels.rst
    * - FL11
      - The model's DNL ramp steps each conversion from the one before, its most favourable order.
@@ -185,13 +185,13 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - AR1
      - A defined EOC width cannot be built as planned, and SOC held high can restart the ramp.
      - high
-     - EOC is a latch that the EOC comparator sets and that clears only once the run flop reads cleared and an rppd and MIM delay of at least 18 ns at ff_cold has run. The ramp resets only after that delay. EOC also writes the run flop's stored nodes directly, and the flop's keepers are as strong as its input gates.
+     - EOC is a latch that the EOC comparator sets and that clears only once the run flop reads cleared and an rppd and MIM delay of at least 18 ns at ff_cold has run. The ramp resets only after that delay. EOC also writes the run flop's stored nodes directly. The flop and the latch hold their state through weak keepers on 24 to 40 fF of MIM, so no time step can carry a state over.
      - eoc bench at every corner (SOC held high, pulses of 2 and 20 ns, gaps, reactive edges), rows eoc_extra, eoc_missing, eoc_valid_extra, eoc_valid_missing and eoc_width
    * - AR2
      - The relaxed step control is the one under which FL20 reads -2 LSB, and its check had no trip point.
      - high
-     - The chain stays at trtol 1. make stepcontrol runs the conversion bench under both step controls at every corner and compares the trip-point slots' decisions and codes. It was not run to the end, since the EOC latch alone already fails the relaxed control.
-     - make stepcontrol (tools/stepcontrol.py and its tests), not yet run
+     - The chain stays at trtol 1. The conversion bench ran under both step controls at every corner (the decks of make stepcontrol, without the reference buffers). Every trip-point code agreed within 1 LSB, but at ff_cold stage 6 froze at +1 against 0 on stage 2's lower trip point, so the decisions do not agree everywhere and the chain does not move.
+     - conversion bench under both step controls at the four corners (tools/stepcontrol.py and its tests), recorded in doc/failures.rst
    * - AR3
      - Decoupling sized for a few mV a flip moves the error to the next freeze.
      - medium

@@ -242,6 +242,8 @@ The reference bench drives every reference pin through a source resistance, 2 nH
 
 The cause is the charge that a DAC flip draws from a reference shared by every stage, about 0.35 pC. Behind a source resistance R the reference's error has an area of Q R whatever the capacitance inside (70 mV ns at 200 Ohm), and the stages, whose loops settle in 7 to 10 ns, integrate it. That error reaches the stage that flipped through every earlier stage at d = 0, with a gain of up to 19 at stage 6, so a stage's own flip can move its input by more than its 30 mV of hysteresis, which sustains the chatter. On-chip capacitance cannot make 200 Ohm quiet. A source of a few Ohm, an on-chip reference buffer or a reference for each stage can, and the last two are later work. The op-amp and shunt change was not kept, since it did not cure the chatter and moved trip-point codes, and the references stay at the source resistance that the datasheet states.
 
+Copies of the reference deck at ss_cold with the DAC references behind 1 mOhm, 5 Ohm and 20 Ohm and no inductance gave the same edges, all from start-up and ending by 540 ns, so a stiff source of 20 Ohm or less beside the capacitance keeps the chain quiet. Each DAC reference now has its own buffer inside the IP, a flipped voltage follower whose shunt NMOS holds the output and whose sensing transistor's gate is set by a slow error amplifier, and the pins carry only a gate current. Behind 200 Ohm and 2 nH the reference bench then counted no edge in idle at any corner.
+
 EOC decided within one time step
 --------------------------------
 
@@ -251,3 +253,13 @@ Old eoc bench blind to VALID
 ----------------------------
 
 The eoc bench before the EOC latch counted VALID only before the first start. Run through the new measurement, the circuit as it was then raised no VALID at all for its six accepted starts at tt and ff_cold, which no row had shown. The new bench counts EOC and VALID for every accepted start, and with the EOC latch each start gives exactly one of each.
+
+Reference buffers, first sizings
+--------------------------------
+
+An NMOS differential amplifier driving the shunt at 0.9 V left its pair with 50 mV across it and gave 78 Ohm at 1 MHz, and an NMOS-input error amplifier at 0.9 V was 5.6 mV off at ss_cold. VREFH and VCM now sense the output with a PMOS, and NMOS followers shift the pin and the output down to a PMOS pair. At VCM and ss_cold the sensing gate must sit at 0.03 to 0.05 V, which the error amplifier cannot reach, so an NMOS source follower drives it. With 25 pF the buffers' rising impedance met the capacitor in a peak of 35 to 60 Ohm, so each buffered net has 50 pF behind a 12 Ohm rppd, and a 0.5 pF gate capacitor let the VREFL driver ring near 80 MHz, so it has 3 pF. Behind 2 nH the bare gate of the error pair stopped two runs with timestep too small at the pin, and a 20 kOhm and 2 pF filter now sits at each input. A 50 um single-finger device gave almost no current in ngspice, so every finger is at most 5 um.
+
+Start-up of the reference buffers
+---------------------------------
+
+The buffered references follow the bias lines, which reach their level 200 to 300 ns after a 100 ns supply ramp at ss_cold and ss_hot, then overshoot by about 120 mV and settle with a 50 to 80 ns time constant, about 650 ns after the ramp at ss_hot. A faster second stage in the error amplifier made it worse. The staircase's first conversion at 410 ns read 1 LSB low at ss_hot. The chain benches now convert from 810 ns (staircase and level set), 910 ns (power) and after a ramp that starts at 750 ns (conversion), and the reference bench idles from 900 ns. The start-up itself is not mended.

@@ -3,9 +3,9 @@
 DAWPA is an 8-bit clockless ripple-pipeline ADC in IHP SG13G2 for the energy channel of an X-ray spectrometer. It converts a held peak of 0.3 to 0.9 V into a registered code without a clock near the charge front end. Six single-ended 1.5-bit resistive stages and a 2-bit flash settle as one continuous-time chain once the input is held. A start-of-conversion edge starts an RC ramp whose taps freeze the stage decisions in order, and the end of the ramp (EOC) registers the digitally corrected code. The supply is 1.08 to 1.32 V on sg13_lv devices, from -40 to 85 C, with no trim. The concept follows Picolli et al., "A Clock-Less 10-bit Pipeline-Like A/D Converter for Self-Triggered Sensors", Section II.
 
 ```
-             VREFL VCM VREFH (5 Ohm)       VREFL_LAD VREFH_LAD (5 Ohm)
+             VREFL VCM VREFH (200 Ohm)     VREFL_LAD VREFH_LAD (5 Ohm)
                |    |    |                     |        |
-          dawpa_decap, 25 pF each       +------+--------+-------------------+
+          dawpa_refbuf, 50 pF each      +------+--------+-------------------+
                |    |    |              | dawpa_ladder: 0.45 0.525 0.6 0.675 0.75 V
                +----+----+--> every DAC mux           |
                                         +--+--------+--------+-------+------+
@@ -80,7 +80,7 @@ The project needs `signoff`, the sign-off command installed on this machine. Onl
 | port | direction | level | function |
 |---|---|---|---|
 | VIN | in | 0.3 to 0.9 V | held peak, into 40 kOhm and 1 pF to VCM; from a source of at most 50 Ohm with at least 20 pF at the pin |
-| VREFL, VCM, VREFH | in | 0.3, 0.6, 0.9 V | DAC references, 25 pF each inside; from a source of at most 5 Ohm |
+| VREFL, VCM, VREFH | in | 0.3, 0.6, 0.9 V | DAC references into on-chip buffers with 50 pF each on their outputs; from a source of at most 200 Ohm with 2 nH |
 | VREFL_LAD, VREFH_LAD | in | 0.3, 0.9 V | second reference pair for the ladder, the EOC divider and the ramp string, about 37 uA |
 | SOC | in | logic | a rising edge starts a conversion when BUSY is low, and is ignored otherwise |
 | RST_N | in | logic | clears CODE and VALID, and holds the EOC block's run flop clear |
@@ -105,7 +105,9 @@ H[6:1], L[6:1] and Q[3:1] pass from `dawpa_adc` to `dawpa_logic` inside the IP. 
 | `circuits/dawpa_stage1.sp` | first stage: the stage with the op-amp at scale 1.5, 2 um units and a 34 kOhm shunt; drawn |
 | `circuits/dawpa_flash.sp` | three comparators at 0.45, 0.6 and 0.75 V with freeze latches |
 | `circuits/dawpa_ladder.sp` | rppd string from VREFL_LAD to VREFH_LAD in 75 mV steps |
-| `circuits/dawpa_decap.sp` | 25 pF of MIM on each of VREFL, VCM and VREFH |
+| `circuits/dawpa_decap.sp` | 50 pF of MIM behind a 12 Ohm damping rppd on each buffered DAC reference |
+| `circuits/dawpa_refbuf.sp` | VCM and VREFH buffer: flipped voltage follower on a PMOS sensing transistor, error amplifier on level-shifted inputs |
+| `circuits/dawpa_refbuf_low.sp` | VREFL buffer: the same follower on an NMOS sensing transistor, PMOS-pair error amplifier |
 | `circuits/dawpa_bias.sp` | constant-gm generator on rppd with start-up, one output for each block |
 | `circuits/dawpa_eoc.sp` | run flop cleared by RST_N and EOC, rppd and MIM ramp whose capacitor returns to VREFL_LAD, eight comparators on their own taps, EOC latch with an rppd and MIM delay before the ramp resets, BUSY |
 | `circuits/dawpa_adc.sp` | the chain, included by the benches |
@@ -158,7 +160,7 @@ Four planted faults are run by `signoff run`, each a patch applied to a copy. `t
 
 ## Known limits
 
-- The DAC references need a stiff source. Behind 200 Ohm and 2 nH the idle chain chatters whatever the capacitance inside, because a DAC flip's error on the shared reference reaches the flipping stage's own input through the earlier stages. A reference buffer or a reference for each stage is the cure (`signoff/pending`, `reference_source`).
+- The DAC references are buffered inside the IP, and the reference bench behind 200 Ohm and 2 nH counted no comparator edge in idle at any corner (`signoff sim` at 1cf0e75). The buffers' offsets under mismatch (0.8 to 1.5 mV sigma, no trim), their start-up of about 650 ns at ss_hot and their impedance at ss_cold are open (`signoff/pending`, `reference_source`). The results table above comes from the CI run before the buffers and the later start times of the chain benches.
 - VIN must come from at most 50 Ohm with at least 20 pF at the pin, since a DAC flip of stage 1 draws about 0.4 mA through the input units' lead capacitors. That source costs 0.125 % of ADC gain in the 40 kOhm input.
 - A CI run costs 298.9 CPU-minutes, against the 200 that a 2-core machine can give within CI's two hours. The chain benches stay at the trtol of 1 that the logic bridges force and step at most 0.5 ns, since with 2 ns steps the staircase stopped at an EOC at ff_cold and the EOC latch still changes state within one step at xtrtol 7 (`signoff/pending`, `ci_cpu_budget` and `eoc_step_control`).
 - The flash comparators' hysteresis, 0.08 LSB at the input, turns a residue at a code edge into a whole LSB, as in the step onto stage 1's upper trip point at ff_cold. A step that once read 2 LSB low under a relaxed step control was not reproduced, and its cause is not proven (`signoff/pending`, `trip_point_numerics`).

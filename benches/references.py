@@ -17,7 +17,7 @@ FREEZES = ["fz1", "fz2", "fz3", "fz4", "fz5", "fz6", "fzq"]
 STAGES = 6
 # the freeze latches are transparent in idle, so their outputs carry every comparator edge
 COMPARATORS = [f"v({bit}{k})" for k in range(1, STAGES + 1) for bit in "hl"]
-# the deck's schedule: a constant input from 400 ns to the first start, then a start 10 ns after every step
+# the deck's schedule: a constant input through the idle window from 900 ns, then a start 10 ns after every step
 BENCH = {"idle": 900e-9, "starts": [1100.5e-9, 1510.5e-9, 1910.5e-9, 2310.5e-9],
          "ends": [1500e-9, 1900e-9, 2300e-9, 2700e-9], "quiet": 50e-9, "excursion": 100e-9}
 

@@ -7,7 +7,7 @@ DAWPA references behind a board source, idle chain and a short staircase with ra
 vdd vdd 0 pwl(0 0 100n {vdd})
 
 * every reference pin through rsource and 2 nH of board and bond wire, with a 1 pF pad
-* with 25 pF inside, the idle chain still chattered behind 200 Ohm at tt and behind 50 Ohm at ff_cold
+* the dac pins drive only the reference buffers, whose outputs the stages take
 .param rsource = 50
 vrefl vrefl_s 0 0.3
 vvcm vcm_s 0 0.6

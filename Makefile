@@ -29,7 +29,7 @@ mismatch: logic extracted
 	signoff sim review/mismatch.toml comparator hysteresis --corner ss_hot,ff_cold --samples 30 --out build/mismatch \
 		| tee build/mismatch.log
 
-# the reference bench behind 200 Ohm and 2 nH at every corner, outside CI, where the idle chain is known to chatter
+# the reference bench behind 200 Ohm and 2 nH at every corner, outside CI
 references: logic extracted
 	signoff sim signoff/dawpa.toml references --corner tt,ss_hot,ss_cold,ff_cold --at rsource=200 \
 		--out build/references-200 | tee build/references-200.log

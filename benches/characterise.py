@@ -1,4 +1,5 @@
-"""Writes the real-number model's parameter file from one transient of the blocks at the bench's corner."""
+"""Writes the real-number model's parameter file from a transient of the blocks and a noise run of stage 1 at the
+bench's corner."""
 
 import math
 import os
@@ -14,6 +15,12 @@ import wire_loads  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "characterise.sp")
 EOC_DECK = os.path.join(ROOT, "benches", "characterise_eoc.sp")
+NOISE_DECK = os.path.join(ROOT, "benches", "noise.sp")
+NOISE_RUN_DECK = "noise_run.sp"
+NOISE_WIRES = "noise_wires.sp"
+NOISE_TABLE = "noise.txt"
+NOISE_TOTALS = "noise_totals.txt"
+NOISE_LOG = "noise.log"
 RUN_DECK = "characterise_run.sp"
 EOC_RUN_DECK = "characterise_eoc_run.sp"
 WIRES = "characterise_wires.sp"
@@ -25,6 +32,7 @@ LOG = "characterise.log"
 # schematic cells in each deck that get the chain's estimated wire loads, and whether their own nets do
 WIRED = (("xstage2", "dawpa_stage", True), ("xflash", "dawpa_flash", False))
 EOC_WIRED = (("xeoc", "dawpa_eoc", False),)
+NOISE_WIRED = (("xstage2", "dawpa_stage", True),)
 
 # the timelines of the decks' sources
 STOP = 5845e-9
@@ -51,6 +59,11 @@ FREEZES = (("eoc_fz1", "v(fz1)"), ("eoc_fz2", "v(fz2)"), ("eoc_fz3", "v(fz3)"), 
 TAIL_UPPER = 10e-3
 TAIL_LOWER = 1e-3
 TAIL_POINTS = 50
+
+# input-referred noise: stage 1's output noise over the band, divided by its low-frequency gain
+NOISE_BAND = (1e3, 10e9)
+NOISE_OUTPUT = (0.56, 0.03)
+RESISTOR_SHARE_MIN = 0.1
 
 # comparator delay: steps that end at least this far past a trip point, slowest of them
 OVERDRIVE = 10e-3
@@ -144,6 +157,72 @@ def settling_tau(time, values, steps):
     transistors do, so the median stands for the stage.
     """
     return statistics.median(tail_tau(time, values, start, stop - 2e-9) for start, stop, _, _ in steps)
+
+
+def integrated_noise(frequency, density, band=NOISE_BAND):
+    """Rms of a noise density (per root hertz) over the band, trapezoids in the density's square."""
+    low, high = band
+    if len(frequency) < 2 or frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise CharacteriseError(f"the noise table does not cover {low:g} to {high:g} Hz")
+    total = 0.0
+    for index in range(1, len(frequency)):
+        a, b = max(frequency[index - 1], low), min(frequency[index], high)
+        if b > a:
+            da, db = (measure.value_at(frequency, density, at) for at in (a, b))
+            total += (b - a) * (da * da + db * db) / 2
+    if total <= 0:
+        raise CharacteriseError("the noise integrates to zero")
+    return math.sqrt(total)
+
+
+def input_noise(table, band=NOISE_BAND):
+    """Output noise over the band referred to the input by the gain at the lowest frequency, and that gain."""
+    frequency = measure.column(table, "frequency")
+    output = measure.column(table, "onoise_spectrum")
+    referred = measure.column(table, "inoise_spectrum")
+    if referred[0] <= 0:
+        raise CharacteriseError("the input-referred noise density is zero at the lowest frequency")
+    gain = output[0] / referred[0]
+    check("noise gain", gain, *GAIN_RANGE)
+    return integrated_noise(frequency, output, band) / gain, gain
+
+
+def noise_totals(path):
+    """Output noise of every resistor part and the total, in V rms, from ngspice's print of the noise totals.
+
+    Each rppd's noise is the sum of its parts (body thermal and 1/f, end resistances), whose names have a
+    space or end in a kind; its own total line carries another value in this ngspice, so it is left out.
+    """
+    if not os.path.isfile(path):
+        raise CharacteriseError(f"no noise totals at {path}")
+    total, resistors = None, 0.0
+    with open(path) as handle:
+        for line in handle:
+            name, separator, value = line.strip().rpartition(" = ")
+            if not separator or not name.startswith("onoise_total"):
+                continue
+            try:
+                number = float(value)
+            except ValueError:
+                raise CharacteriseError(f"{path}: {value!r} is no number") from None
+            if name == "onoise_total":
+                total = number
+            elif ".nr1_" in name:
+                resistors += number * number
+    if total is None:
+        raise CharacteriseError(f"{path} has no onoise_total")
+    return math.sqrt(resistors), total
+
+
+def operating_output(log_path, expected=NOISE_OUTPUT):
+    """Stage 1's output at the noise run's operating point, which must be the d = 0 level."""
+    with open(log_path, errors="replace") as handle:
+        found = [line.split("=", 1)[1] for line in handle if line.startswith("output_v =")]
+    if len(found) != 1:
+        raise CharacteriseError(f"{log_path} gives {len(found)} operating points of stage 1, not one")
+    value = float(found[0])
+    check("noise operating point", value, expected[0] - expected[1], expected[0] + expected[1])
+    return value
 
 
 def step_starts():
@@ -269,7 +348,6 @@ def parameters(table, eoc_table):
     params["eoc_release"] = times["eoc_release"] * 1e9
     check("eoc_release", params["eoc_release"], 0, RELEASE_MAX)
 
-    params["noise_rms"] = 0.0
     return params
 
 
@@ -281,7 +359,8 @@ ORDER = (["vcm", "t450", "t525", "t600", "t675", "t750"]
          + ["flash_delay", "eoc_busy"] + [name for name, _ in FREEZES] + ["eoc_release", "noise_rms"])
 
 
-def format_parameters(params):
+def format_parameters(params, notes=None):
+    """One line a parameter in the model's order, each note as a comment line just before its parameter."""
     missing = [name for name in ORDER if name not in params]
     if missing:
         raise CharacteriseError(f"no value for {', '.join(missing)}")
@@ -290,6 +369,8 @@ def format_parameters(params):
         value = params[name]
         if not math.isfinite(value):
             raise CharacteriseError(f"{name} is not a number")
+        if notes and name in notes:
+            lines.append(f"# {name}: {notes[name]}")
         lines.append(f"{name} = {value:.6f}")
     return "\n".join(lines) + "\n"
 
@@ -315,7 +396,8 @@ def write_wires(path, wired_cells):
 
 
 def write_deck(folder, header, netlist):
-    for deck, run_deck, wires, wired in ((DECK, RUN_DECK, WIRES, WIRED), (EOC_DECK, EOC_RUN_DECK, EOC_WIRES, EOC_WIRED)):
+    for deck, run_deck, wires, wired in ((DECK, RUN_DECK, WIRES, WIRED), (EOC_DECK, EOC_RUN_DECK, EOC_WIRES, EOC_WIRED),
+                                         (NOISE_DECK, NOISE_RUN_DECK, NOISE_WIRES, NOISE_WIRED)):
         with open(deck) as handle:
             title, body = handle.read().split("\n", 1)
         body = body.replace("xstage1.xstage_dac", stage1_dac(netlist))
@@ -324,18 +406,23 @@ def write_deck(folder, header, netlist):
             handle.write(f"{title}\n.include {header}\n.include {netlist}\n.include {wires}\n{body}")
 
 
-def simulate(folder):
-    """Runs ngspice in the folder on both decks; a run that stops early or reports an error fails."""
-    with open(os.path.join(folder, LOG), "w") as log:
-        code = subprocess.run(["ngspice", "-b", RUN_DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+def run_ngspice(folder, deck, log_name):
+    """Runs ngspice on one deck in the folder; an exit code or an error in its log fails."""
+    with open(os.path.join(folder, log_name), "w") as log:
+        code = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL).returncode
-    with open(os.path.join(folder, LOG), errors="replace") as handle:
+    with open(os.path.join(folder, log_name), errors="replace") as handle:
         text = handle.read()
     if code != 0:
-        raise CharacteriseError(f"ngspice exited with {code}, see {LOG}")
+        raise CharacteriseError(f"ngspice exited with {code}, see {log_name}")
     for sign in ("Timestep too small", "simulation(s) aborted", "Error"):
         if sign in text:
-            raise CharacteriseError(f"ngspice reports '{sign}', see {LOG}")
+            raise CharacteriseError(f"ngspice reports '{sign}', see {log_name}")
+
+
+def simulate(folder):
+    """Runs ngspice in the folder on the decks; a run that stops early or reports an error fails."""
+    run_ngspice(folder, RUN_DECK, LOG)
     tables = []
     for name, stop in ((TABLE, STOP), (EOC_TABLE, EOC_STOP)):
         table = measure.read_table(os.path.join(folder, name))
@@ -344,6 +431,28 @@ def simulate(folder):
             raise CharacteriseError(f"the transient of {name} stopped at {end:g} s, not {stop:g} s")
         tables.append(table)
     return tables
+
+
+def noise(folder, band=NOISE_BAND):
+    """Input-referred noise from the noise run, with its note for the parameter file.
+
+    The run fails where its operating point is not stage 1's d = 0 level, where its integral disagrees with
+    ngspice's own total, or where the rppd resistors make under RESISTOR_SHARE_MIN of the output noise.
+    """
+    run_ngspice(folder, NOISE_RUN_DECK, NOISE_LOG)
+    output = operating_output(os.path.join(folder, NOISE_LOG))
+    table = measure.read_table(os.path.join(folder, NOISE_TABLE))
+    rms, gain = input_noise(table, band)
+    resistors, total = noise_totals(os.path.join(folder, NOISE_TOTALS))
+    at_output = rms * gain
+    if abs(at_output / total - 1) > 0.02:
+        raise CharacteriseError(f"the noise integrates to {at_output:g} V at the output, ngspice gives {total:g} V")
+    if resistors < RESISTOR_SHARE_MIN * total:
+        raise CharacteriseError(f"the rppd resistors give {resistors:g} V of {total:g} V output noise")
+    note = (f"estimate from .noise of stage 1 loaded by stage 2 at {output:.4f} V out, {total * 1e6:.1f} uV rms "
+            f"at its output over {band[0]:g} to {band[1]:g} Hz (rppd {resistors * 1e6:.1f} uV), over a gain of "
+            f"{gain:.4f}")
+    return rms, note
 
 
 def main(argv):
@@ -355,7 +464,9 @@ def main(argv):
         raise CharacteriseError(f"{', '.join(missing)} not set; run it from a signoff command bench")
     folder, header, netlist = (os.environ[name] for name in names)
     write_deck(folder, header, netlist)
-    text = format_parameters(parameters(*simulate(folder)))
+    params = parameters(*simulate(folder))
+    params["noise_rms"], note = noise(folder)
+    text = format_parameters(params, {"noise_rms": note})
     with open(argv[0], "w") as handle:
         handle.write(text)
     return 0

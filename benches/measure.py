@@ -170,6 +170,37 @@ def residue_error(vin, decisions, residue):
     return (residue - ideal) / 2 ** len(decisions) / LSB
 
 
+STAIRCASE_FREEZE = {"first": 810e-9, "period": 400e-9, "count": 16}
+STAIRCASE_TRIPS_AT = 7.999e-6
+
+
+def freeze_residues(table, first, period, count):
+    """Held input, frozen decisions and sixth residue at the flash freeze of each conversion, one a period."""
+    half = supply_half(table)
+    time = column(table, "time")
+    freeze = column(table, "v(xadc.fzq)")
+    rows = []
+    for level in range(count):
+        start = first + level * period
+        at = first_crossing(time, freeze, half, "rise", after=start, what=f"flash freeze at level {level}")
+        if at > start + period:
+            raise MeasureError(f"no flash freeze within the period of level {level}")
+        rows.append((value_at(time, column(table, "v(vin)"), at), decisions_at(table, at, half),
+                     value_at(time, column(table, "v(xadc.r6)"), at)))
+    return rows
+
+
+def residue_agreement(transistor, model):
+    """Model residue errors less transistor residue errors, level by level, and the largest magnitude."""
+    if not transistor or len(transistor) != len(model):
+        raise MeasureError(f"{len(transistor)} transistor residues against {len(model)} model residues")
+    for value in transistor + model:
+        if not math.isfinite(value):
+            raise MeasureError(f"a residue error of {value} LSB")
+    differences = [b - a for a, b in zip(transistor, model)]
+    return differences, max(abs(value) for value in differences)
+
+
 def decisions_at(table, at, half):
     time = column(table, "time")
     found = []

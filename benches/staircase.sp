@@ -17,6 +17,7 @@ rrefhl vrefh_s vrefh_lad 5
 
 * sixteen held levels at 0.3 V + (15k + 8.5) LSB, so the low four code bits take every value
 * 400 ns a level: 10 ns to the start, about 300 ns of conversion at ss_hot, then the reset
+* from 7.3 us the conversion bench's ramp with the latches open, 0.15 mV/ns across a window around each trip point
 vin vin_s 0 pwl(
 + 0 {0.3+8.5*lsb}
 + 1200n {0.3+8.5*lsb} 1201n {0.3+23.5*lsb} 1600n {0.3+23.5*lsb} 1601n {0.3+38.5*lsb}
@@ -26,17 +27,35 @@ vin vin_s 0 pwl(
 + 4400n {0.3+128.5*lsb} 4401n {0.3+143.5*lsb} 4800n {0.3+143.5*lsb} 4801n {0.3+158.5*lsb}
 + 5200n {0.3+158.5*lsb} 5201n {0.3+173.5*lsb} 5600n {0.3+173.5*lsb} 5601n {0.3+188.5*lsb}
 + 6000n {0.3+188.5*lsb} 6001n {0.3+203.5*lsb} 6400n {0.3+203.5*lsb} 6401n {0.3+218.5*lsb}
-+ 6800n {0.3+218.5*lsb} 6801n {0.3+233.5*lsb} )
++ 6800n {0.3+218.5*lsb} 6801n {0.3+233.5*lsb}
++ 7200n {0.3+233.5*lsb} 7201n 0.505 7300n 0.505 7327n 0.532 7473.7n 0.554 7482.7n 0.563 7622.7n 0.584
++ 7672.7n 0.634 7832.7n 0.658 7857.7n 0.683 7997.7n 0.704 )
 * vin source as the datasheet states it, at most 50 Ohm with at least 20 pF at the pin
 rin vin_s vin 50
 cvin vin 0 20p
 
 * start of conversion 10 ns after each step, the first level held 800 ns, since the reference buffers
-* settle from the supply ramp until about 650 ns at ss_hot
+* settle from the supply ramp until about 650 ns at ss_hot, and no start during the closing ramp
 * pulse the reset at 250 ns, since an edge at 150 ns stopped the chain at ss_hot with timestep too small,
 * and keep its falling edge, which the logic's asynchronous reset needs in simulation
-vsoc soc 0 pulse(0 {vdd} 810n 1n 1n 50n 400n)
+vsoc soc 0 pulse(0 {vdd} 810n 1n 1n 50n 400n 16)
 vrst rst_n 0 pwl(0 0 100n {vdd} 250n {vdd} 251n 0 300n 0 301n {vdd})
+
+* trip points held during the closing ramp: stage 1 rising, stage 2 falling while stage 1 sits at d = 0
+evin vin_copy 0 vin 0 1
+bctl_l1 ctl_l1 0 v = (v(l1) < {vdd/2} && time > 7.25u) ? 1 : 0
+bctl_h1 ctl_h1 0 v = (v(h1) < {vdd/2} && time > 7.25u) ? 1 : 0
+bctl_h2 ctl_h2 0 v = (v(l1) > {vdd/2} && v(h1) < {vdd/2} && v(h2) > {vdd/2} && time > 7.25u) ? 1 : 0
+bctl_l2 ctl_l2 0 v = (v(l1) > {vdd/2} && v(h1) < {vdd/2} && v(l2) > {vdd/2} && time > 7.25u) ? 1 : 0
+sl1 vin_copy hold_l1 ctl_l1 0 track
+sh1 vin_copy hold_h1 ctl_h1 0 track
+sh2 vin_copy hold_h2 ctl_h2 0 track
+sl2 vin_copy hold_l2 ctl_l2 0 track
+chl1 hold_l1 0 1p
+chh1 hold_h1 0 1p
+chh2 hold_h2 0 1p
+chl2 hold_l2 0 1p
+.model track sw(vt=0.5 vh=0.1 ron=100 roff=1e15)
 
 xadc vin vrefl vcm vrefh vrefl_lad vrefh_lad soc rst_n busy eoc h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 q1 q2 q3 vdd 0 dawpa_adc
 
@@ -63,8 +82,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vin c0 c1 c2 c3 c4 c5 c6 c7 valid vdd
-tran 2n 7.2u 0 0.5n uic
++ xadc.fzq xadc.r6 h1 h2 h3 h4 h5 h6 l1 l2 l3 l4 l5 l6 hold_l1 hold_h1 hold_h2 hold_l2
+tran 2n 8u 0 0.5n uic
 wrdata staircase.txt v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(valid) v(vdd) v(vin)
++ v(xadc.fzq) v(xadc.r6) v(h1) v(h2) v(h3) v(h4) v(h5) v(h6) v(l1) v(l2) v(l3) v(l4) v(l5) v(l6)
++ v(hold_l1) v(hold_h1) v(hold_h2) v(hold_l2)
 rusage totalcputime
 .endc
 .end

@@ -116,7 +116,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Behind 200 Ohm, 2 nH and a 1 pF pad on each reference, the idle chain with VIN held at 0.8 V chatters, with VCM swinging from 406 to 721 mV.
      - high
      - Each DAC reference is driven by its own buffer inside the IP (dawpa_refbuf, dawpa_refbuf_low), a flipped voltage follower under a slow error amplifier, with 50 pF behind 12 Ohm on each buffered net, and the mux breaks before it makes. The pins carry only a gate current. Decoupling alone, the op-amps and shunts on a quiet tap, and 100 pF a reference did not cure the chatter (doc/failures.rst). The buffers' offsets under mismatch, their start-up and their impedance at ss_cold stay open (signoff/pending, reference_source).
-     - reference bench behind 200 Ohm, 2 nH and 1 pF at the four corners (signoff sim, 0 idle edges at each), buffer bench benches/refbuf.sp (make review)
+     - reference bench behind 200 Ohm, 2 nH and 1 pF at the four corners reading the buffered nets (make references at f2a5f49, 0 idle edges at each), buffer bench benches/refbuf.sp (make review)
    * - FL9
      - Two KLayout runs that start together share the kit's fixed file in the temporary folder, so the clean-clone CI failed on a planted fault's build.
      - high
@@ -195,8 +195,8 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - AR3
      - Decoupling sized for a few mV a flip moves the error to the next freeze.
      - medium
-     - 25 pF on each DAC reference, since a larger capacitor recovers more slowly. Behind 5 Ohm and 2 nH the references are within 1.8 mV at every freeze at tt, and 100 pF did not quiet 200 Ohm (FL8).
-     - reference bench, every reference at every freeze
+     - Each buffered DAC reference carries 50 pF behind a 12 Ohm damping resistor, and its buffer, not the pin, recovers the charge of a flip. Behind 200 Ohm, 2 nH and 1 pF on the pins, the references at the flash freeze are within 0.064 LSB of their levels referred to the input at tt, ss_cold and ff_cold. At ss_hot the buffers' systematic errors (0.32 mV on VCM, 0.65 mV on VREFH) give 0.195 LSB, and one code reads 1 LSB low (signoff/pending, reference_source).
+     - reference bench behind 200 Ohm at the four corners (make references at f2a5f49), every reference at every freeze
    * - AR4
      - A ramp reset to VSS lengthens the freeze schedule or starves stage 2.
      - medium

@@ -263,3 +263,23 @@ Start-up of the reference buffers
 ---------------------------------
 
 The buffered references follow the bias lines, which reach their level 200 to 300 ns after a 100 ns supply ramp at ss_cold and ss_hot, then overshoot by about 120 mV and settle with a 50 to 80 ns time constant, about 650 ns after the ramp at ss_hot. A faster second stage in the error amplifier made it worse. The staircase's first conversion at 410 ns read 1 LSB low at ss_hot. The chain benches now convert from 810 ns (staircase and level set), 910 ns (power) and after a ramp that starts at 750 ns (conversion), and the reference bench idles from 900 ns. The start-up itself is not mended.
+
+Reference buffers' systematic error at ss_hot
+---------------------------------------------
+
+Behind 200 Ohm and 2 nH the reference bench read 0.7998 V as 212 at ss_hot against 213, with no edge in idle. The buffered VCM sat 0.32 mV and VREFH 0.65 mV high through the whole conversion, which moves that level by 0.195 LSB referred to the input, and the chain's own error at ss_hot did the rest. The buffer bench put VREFH's systematic error at ss_hot at the same 0.65 mV. The cause inside the buffers was not isolated, and it is not mended.
+
+Model comparator held by an extrapolated crossing
+-------------------------------------------------
+
+With VCM characterised at 0.600004 V (ss_hot), the model's sine read its first 17 samples as 127 to 191, and ENOB fell to 4.93 bits. The chain starts at VCM and the runner's input at 0.6 V, so the first step moved the input 4 uV away from stage 1's lower trip point, which it had passed long before. The crossing, extrapolated from that step, fell about 15000 steps in the future, and stage 1's decision waited for it. The model now keeps every crossing within its step, and a test starts the model with VCM 4 uV above and below 0.6 V.
+
+Stepped DNL and the flash hysteresis
+------------------------------------
+
+Stepped from 0.3005 V with the noise off, the model's DNL is 0.25 LSB on the design values and 0.375 to 0.438 LSB on the characterised parameters at tt, ss_hot and ff_cold, against 0.06 to 0.19 LSB on the ordered ramp. Each conversion then meets the flash comparators from the same side, and their hysteresis of 22 to 38 mV, 0.15 to 0.25 LSB at the input, moves every flash edge one way, which no later stage corrects. Halving the flash hysteresis in the model lowered the stepped DNL by 0.06 to 0.13 LSB. The flash keeps the comparator of the stages, since the DNL row holds with margin and a smaller hysteresis needs a new comparator and its own mismatch runs.
+
+Settling constant from the residue at the next freeze
+-----------------------------------------------------
+
+Two attempts to characterise each stage's settling as the code sees it failed. With whole next stages as loads in the characterisation deck, ss_cold stopped with timestep too small at stage 2's summing node at 3.108 us. With the fixed loads and the constant taken from the residue error one freeze interval after each DAC flip, stage 1 gave 22 ns at tt against 7.5 ns from a forced flip in the step bench, since the input's part of each step arrives a comparator delay before the DAC's, and at ff_cold two flips with the input falling gave 6.7 and 13.9 ns, which the characterisation's factor-of-2 check refused. The characterisation keeps the median of seven tails, and a forced-flip segment like the step bench's is the next attempt.

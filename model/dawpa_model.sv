@@ -241,8 +241,11 @@ module dawpa_model #(
                 if (now != was)
                     crossing -= h * (now - (next ? trip_up[i] : trip_down[i])) / (now - was);
                 // keep the crossing within the step, since the first decisions start low whatever the input
+                // and the first step may move away from a trip point it has already passed
                 if (crossing < $realtime - h)
                     crossing = $realtime - h;
+                if (crossing > $realtime)
+                    crossing = $realtime;
                 if (next != comparator[i])
                     due[i] = crossing + wait_ns[i];
             end

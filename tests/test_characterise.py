@@ -13,6 +13,74 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 NS = 1e-9
 
 
+def settling(start, tau, step=0.3, final=0.5, ring=None):
+    def value(time):
+        if time < start:
+            return final + step
+        decay = math.exp(-(time - start) / tau)
+        return final + step * decay * (math.cos(2 * math.pi * (time - start) / ring) if ring else 1)
+    return value
+
+
+def test_tail_tau_known_answer():
+    time = grid(200 * NS)
+    values = [settling(10 * NS, 8 * NS)(t) for t in time]
+    assert characterise.tail_tau(time, values, 10 * NS, 198 * NS) == pytest.approx(8 * NS, rel=0.01)
+
+
+def test_tail_tau_falling_and_rising_steps_agree():
+    time = grid(200 * NS)
+    down = [settling(10 * NS, 6 * NS, step=0.3)(t) for t in time]
+    up = [settling(10 * NS, 6 * NS, step=-0.3)(t) for t in time]
+    assert characterise.tail_tau(time, down, 10 * NS, 198 * NS) == pytest.approx(6 * NS, rel=0.01)
+    assert characterise.tail_tau(time, up, 10 * NS, 198 * NS) == pytest.approx(6 * NS, rel=0.01)
+
+
+def test_tail_tau_fits_the_tail_not_the_start():
+    time = grid(300 * NS)
+    fast = settling(10 * NS, 1 * NS, step=0.3, final=0.0)
+    slow = settling(10 * NS, 12 * NS, step=0.03, final=0.0)
+    values = [0.5 + fast(t) + slow(t) for t in time]
+    assert characterise.tail_tau(time, values, 10 * NS, 298 * NS) == pytest.approx(12 * NS, rel=0.05)
+
+
+def test_tail_tau_follows_the_envelope_of_a_ring():
+    time = grid(200 * NS)
+    values = [settling(10 * NS, 8 * NS, ring=20 * NS)(t) for t in time]
+    assert characterise.tail_tau(time, values, 10 * NS, 198 * NS) == pytest.approx(8 * NS, rel=0.2)
+
+
+def test_tail_tau_unsettled_fails():
+    time = grid(200 * NS)
+    values = [settling(10 * NS, 60 * NS)(t) for t in time]
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.tail_tau(time, values, 10 * NS, 198 * NS)
+
+
+def test_tail_tau_small_step_fails():
+    time = grid(200 * NS)
+    values = [settling(10 * NS, 5 * NS, step=0.005)(t) for t in time]
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.tail_tau(time, values, 10 * NS, 198 * NS)
+
+
+@pytest.mark.parametrize("taus", [(4, 7, 12), (12, 4, 7), (7, 12, 4)])
+def test_settling_tau_is_the_median_in_any_order(taus):
+    time = grid(700 * NS)
+    shapes = [settling(20 * NS + 200 * NS * index, tau * NS, step=0.3 * (-1) ** index, final=0.0)
+              for index, tau in enumerate(taus)]
+
+    def value(t):
+        index = min(2, max(0, int((t - 20 * NS) // (200 * NS))))
+        return 0.5 + shapes[index](t)
+
+    values = [value(t) for t in time]
+    steps = [(20 * NS + 200 * NS * index, 220 * NS + 200 * NS * index, 0, 0) for index in range(3)]
+    assert characterise.settling_tau(time, values, steps) == pytest.approx(7 * NS, rel=0.02)
+
+
+# trip points and delays
+
 def write_table(path, names, rows):
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
@@ -106,72 +174,81 @@ def test_segment_without_the_hold_fails(tmp_path):
         characterise.segment(table, NETS, 0.31, 0.5, 0.6)
 
 
-# settling
-
-def settling(start, tau, step=0.3, final=0.5, ring=None):
-    def value(time):
-        if time < start:
-            return final + step
-        decay = math.exp(-(time - start) / tau)
-        return final + step * decay * (math.cos(2 * math.pi * (time - start) / ring) if ring else 1)
-    return value
+def test_noise_deck_band_matches_the_measurement():
+    text = open(characterise.NOISE_DECK).read()
+    assert "noise v(r1) vin dec 20 1k 10g" in text
+    assert characterise.NOISE_BAND == (1e3, 10e9)
+    assert "klu" not in text.split(".control")[0].split("* no klu")[1]
 
 
-def test_tail_tau_known_answer():
-    time = grid(200 * NS)
-    values = [settling(10 * NS, 8 * NS)(t) for t in time]
-    assert characterise.tail_tau(time, values, 10 * NS, 198 * NS) == pytest.approx(8 * NS, rel=0.01)
+def white(frequency, density):
+    return {"frequency": frequency, "onoise_spectrum": [density] * len(frequency),
+            "inoise_spectrum": [density / 2] * len(frequency)}
 
 
-def test_tail_tau_falling_and_rising_steps_agree():
-    time = grid(200 * NS)
-    down = [settling(10 * NS, 6 * NS, step=0.3)(t) for t in time]
-    up = [settling(10 * NS, 6 * NS, step=-0.3)(t) for t in time]
-    assert characterise.tail_tau(time, down, 10 * NS, 198 * NS) == pytest.approx(6 * NS, rel=0.01)
-    assert characterise.tail_tau(time, up, 10 * NS, 198 * NS) == pytest.approx(6 * NS, rel=0.01)
+def test_integrated_noise_known_answer():
+    frequency = [1e3 * 10 ** (index / 20) for index in range(141)]
+    # 100 nV per root hertz over 1 MHz is 100 uV
+    assert characterise.integrated_noise(frequency, [1e-7] * 141, (1e3, 1e6 + 1e3)) == pytest.approx(1e-4, rel=1e-6)
+    assert characterise.integrated_noise(frequency, [1e-7] * 141, (1e3, 4e6 + 1e3)) == pytest.approx(2e-4, rel=1e-6)
 
 
-def test_tail_tau_fits_the_tail_not_the_start():
-    time = grid(300 * NS)
-    fast = settling(10 * NS, 1 * NS, step=0.3, final=0.0)
-    slow = settling(10 * NS, 12 * NS, step=0.03, final=0.0)
-    values = [0.5 + fast(t) + slow(t) for t in time]
-    assert characterise.tail_tau(time, values, 10 * NS, 298 * NS) == pytest.approx(12 * NS, rel=0.05)
-
-
-def test_tail_tau_follows_the_envelope_of_a_ring():
-    time = grid(200 * NS)
-    values = [settling(10 * NS, 8 * NS, ring=20 * NS)(t) for t in time]
-    assert characterise.tail_tau(time, values, 10 * NS, 198 * NS) == pytest.approx(8 * NS, rel=0.2)
-
-
-def test_tail_tau_unsettled_fails():
-    time = grid(200 * NS)
-    values = [settling(10 * NS, 60 * NS)(t) for t in time]
+def test_integrated_noise_outside_the_table_fails():
+    frequency = [1e3 * 10 ** (index / 20) for index in range(121)]
     with pytest.raises(characterise.CharacteriseError):
-        characterise.tail_tau(time, values, 10 * NS, 198 * NS)
-
-
-def test_tail_tau_small_step_fails():
-    time = grid(200 * NS)
-    values = [settling(10 * NS, 5 * NS, step=0.005)(t) for t in time]
+        characterise.integrated_noise(frequency, [1e-7] * 121, (1e3, 10e9))
     with pytest.raises(characterise.CharacteriseError):
-        characterise.tail_tau(time, values, 10 * NS, 198 * NS)
+        characterise.integrated_noise(frequency, [0.0] * 121, (1e3, 1e6))
 
 
-@pytest.mark.parametrize("taus", [(4, 7, 12), (12, 4, 7), (7, 12, 4)])
-def test_settling_tau_is_the_median_in_any_order(taus):
-    time = grid(700 * NS)
-    shapes = [settling(20 * NS + 200 * NS * index, tau * NS, step=0.3 * (-1) ** index, final=0.0)
-              for index, tau in enumerate(taus)]
+def test_input_noise_is_referred_by_the_gain():
+    frequency = [1e3 * 10 ** (index / 20) for index in range(141)]
+    rms, gain = characterise.input_noise(white(frequency, 1e-8), (1e3, 1e9 + 1e3))
+    assert gain == pytest.approx(2.0)
+    # 10 nV per root hertz over 1 GHz is 316 uV at the output, half of it at the input
+    assert rms == pytest.approx(math.sqrt(1e9) * 1e-8 / 2, rel=1e-6)
 
-    def value(t):
-        index = min(2, max(0, int((t - 20 * NS) // (200 * NS))))
-        return 0.5 + shapes[index](t)
 
-    values = [value(t) for t in time]
-    steps = [(20 * NS + 200 * NS * index, 220 * NS + 200 * NS * index, 0, 0) for index in range(3)]
-    assert characterise.settling_tau(time, values, steps) == pytest.approx(7 * NS, rel=0.02)
+def test_input_noise_without_gain_or_column_fails():
+    frequency = [1e3 * 10 ** (index / 20) for index in range(141)]
+    table = white(frequency, 1e-8)
+    table["inoise_spectrum"] = [1e-8] * 141
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.input_noise(table)
+    del table["inoise_spectrum"]
+    with pytest.raises(measure.MeasureError):
+        characterise.input_noise(table)
+
+
+def test_noise_totals_sums_the_resistor_parts():
+    resistors, total = characterise.noise_totals(os.path.join(CASES, "noise_totals.txt"))
+    assert total == pytest.approx(5e-4)
+    # parts 3e-4 and 4e-4 of two rppd; their own total lines and the transistor are left out
+    assert resistors == pytest.approx(math.hypot(3e-4, 4e-4), rel=1e-9)
+
+
+def test_noise_totals_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.noise_totals(str(tmp_path / "none.txt"))
+    path = tmp_path / "totals.txt"
+    path.write_text("onoise_total_n.x1.nr1_body thermal noise = 1e-4\n")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.noise_totals(str(path))
+    path.write_text("onoise_total = 1e-4\nonoise_total_n.x1.nr1_body thermal noise = abc\n")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.noise_totals(str(path))
+
+
+def test_operating_output_must_be_the_middle_segment(tmp_path):
+    path = tmp_path / "noise.log"
+    path.write_text("Note: Source stepping completed\noutput_v = 0.560293\noutput2_v = 0.679445\n")
+    assert characterise.operating_output(str(path)) == pytest.approx(0.560293)
+    path.write_text("output_v = 0.860293\n")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.operating_output(str(path))
+    path.write_text("doAnalyses: iteration limit reached\n")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.operating_output(str(path))
 
 
 # trip points and delays
@@ -299,6 +376,13 @@ def test_parameter_file_has_every_name_once():
     assert len(lines) == len(set(characterise.ORDER)) == 54
     assert lines[0] == "vcm = 0.250000"
     assert all(re.fullmatch(r"[a-z0-9_]+ = -?\d+\.\d{6}", line) for line in lines)
+
+
+def test_parameter_file_note_stands_before_its_parameter():
+    params = {name: 0.25 for name in characterise.ORDER}
+    lines = characterise.format_parameters(params, {"noise_rms": "estimate from .noise"}).splitlines()
+    assert lines[-2:] == ["# noise_rms: estimate from .noise", "noise_rms = 0.250000"]
+    assert len(lines) == 55
 
 
 def test_parameter_file_missing_or_nan_fails():

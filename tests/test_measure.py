@@ -297,6 +297,59 @@ def test_code_tolerance_by_corner(monkeypatch):
         measure.code_tolerance()
 
 
+# residue at the flash freeze, transistors against the model
+
+def test_freeze_residues_known(tmp_path):
+    levels = [0.3 + 77.5 * LSB, 0.3 + 200.5 * LSB]
+    table = conversion_table(tmp_path, [(levels[0], 250e-9, 77, 0.25), (levels[1], 250e-9, 200, -0.5)])
+    rows = measure.freeze_residues(table, 1e-6, 400e-9, 2)
+    assert [vin for vin, _, _ in rows] == pytest.approx(levels)
+    assert [decisions for _, decisions, _ in rows] == [ideal_decisions(level)[0] for level in levels]
+    errors = [measure.residue_error(*row) for row in rows]
+    assert errors == pytest.approx([0.25, -0.5], abs=1e-6)
+
+
+def test_freeze_residues_without_a_freeze_fails(tmp_path):
+    table = conversion_table(tmp_path, [(0.45, 250e-9, 64, 0)])
+    table["v(xadc.fzq)"] = [0.0] * len(table["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.freeze_residues(table, 1e-6, 400e-9, 1)
+
+
+def test_freeze_residues_without_the_sixth_residue_fails(tmp_path):
+    table = conversion_table(tmp_path, [(0.45, 250e-9, 64, 0)])
+    del table["v(xadc.r6)"]
+    with pytest.raises(measure.MeasureError):
+        measure.freeze_residues(table, 1e-6, 400e-9, 1)
+
+
+def test_freeze_late_in_the_period_fails(tmp_path):
+    # the second conversion's freeze belongs to the second level, not to a first one that had none
+    table = conversion_table(tmp_path, [(0.45, 250e-9, 64, 0), (0.45, 250e-9, 64, 0)])
+    table["v(xadc.fzq)"] = [0.0 if t < 1.4e-6 else value for t, value in zip(table["time"], table["v(xadc.fzq)"])]
+    with pytest.raises(measure.MeasureError):
+        measure.freeze_residues(table, 1e-6, 400e-9, 2)
+
+
+def test_residue_agreement_is_model_less_transistors():
+    differences, worst = measure.residue_agreement([0.1, -0.2, 0.0], [0.3, -0.2, -0.1])
+    assert differences == pytest.approx([0.2, 0.0, -0.1])
+    assert worst == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("transistor, model", [([0.0, 0.0], [0.1, -0.6]), ([0.0, 0.0], [-0.6, 0.1]),
+                                               ([0.1, -0.6], [0.0, 0.0])])
+def test_residue_agreement_takes_the_largest_magnitude(transistor, model):
+    assert measure.residue_agreement(transistor, model)[1] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("transistor, model", [([], []), ([0.1], [0.1, 0.2]), ([0.1, math.nan], [0.1, 0.2]),
+                                               ([0.1, 0.2], [math.inf, 0.2])])
+def test_residue_agreement_fails_on_missing_or_garbled_residues(transistor, model):
+    with pytest.raises(measure.MeasureError):
+        measure.residue_agreement(transistor, model)
+
+
 # hysteresis
 
 def test_hysteresis_known_trips(tmp_path):

@@ -31,12 +31,12 @@ def parameters(tmp_path, **changes):
     return str(path)
 
 
-def convert(image, tmp_path, levels, params=IDEAL, period=400):
+def convert(image, tmp_path, levels, params=IDEAL, period=400, options=()):
     levels_path = tmp_path / "levels.txt"
     levels_path.write_text("".join(f"{level:.9f}\n" for level in levels))
     codes_path = tmp_path / "codes.txt"
     result = subprocess.run(["vvp", "-N", image, f"+params={params}", f"+levels={levels_path}",
-                             f"+codes={codes_path}", f"+period={period}"], capture_output=True, text=True)
+                             f"+codes={codes_path}", f"+period={period}", *options], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return [int(field) if field != "x" else None for field in codes_path.read_text().split()]
 
@@ -142,3 +142,41 @@ def test_garbled_level_stops_the_runner(image, tmp_path):
     result = subprocess.run(["vvp", "-N", image, f"+params={IDEAL}", f"+levels={levels_path}",
                              f"+codes={tmp_path / 'codes.txt'}", "+period=400"], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+STEPPED = ("+baseline=0.3005", "+rest=200")
+
+
+def test_levels_stepped_from_a_baseline(image, tmp_path):
+    codes = [1, 37, 64, 127, 128, 191, 254]
+    assert convert(image, tmp_path, [middle(code) for code in codes], options=STEPPED) == codes
+
+
+def test_each_level_steps_from_the_baseline(image, tmp_path):
+    # a 40 ns stage 1 leaves its residue 0.18 of the way back at stage 2's freeze when the level steps from
+    # the baseline, and settled when the level repeats
+    params = parameters(tmp_path, s1_tau=40)
+    assert convert(image, tmp_path, [middle(90)] * 2, params)[1] == 90
+    stepped = convert(image, tmp_path, [middle(90)] * 2, params, options=STEPPED)
+    assert stepped[0] == stepped[1] and stepped[0] <= 88
+
+
+@pytest.mark.parametrize("options", [("+baseline=0.3005",), ("+rest=200",), ("+baseline=0.3005V", "+rest=200"),
+                                     ("+baseline=low", "+rest=200"), ("+baseline=0.3005", "+rest=0"),
+                                     ("+baseline=0.3005", "+rest=-5"), ("+baseline=0.3005", "+rest=long")])
+def test_bad_baseline_stops_the_runner(image, tmp_path, options):
+    levels_path = tmp_path / "levels.txt"
+    levels_path.write_text("0.6\n")
+    result = subprocess.run(["vvp", "-N", image, f"+params={IDEAL}", f"+levels={levels_path}",
+                             f"+codes={tmp_path / 'codes.txt'}", "+period=400", *options],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "dawpa_run" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("vcm", [0.599996, 0.600004])
+def test_vcm_off_the_first_input(image, tmp_path, vcm):
+    # the chain starts at vcm and the runner's input at 0.6 V, so the first step may move away from a trip
+    # point already passed; a crossing extrapolated beyond the step once held stage 1's h low for good
+    params = parameters(tmp_path, vcm=vcm)
+    assert convert(image, tmp_path, [0.6, middle(152), middle(200), middle(60)], params)[1:] == [152, 200, 60]

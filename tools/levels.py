@@ -41,9 +41,29 @@ def stimulus(levels):
     return "\n".join(lines) + "\n"
 
 
+# the staircase's closing ramp through the trip points, which the second level set leaves out
+CLOSING_RAMP = (
+    (r"^\* from 7\.3 us the conversion bench's ramp.*\n", ""),
+    (r", and no start during the closing ramp\n", "\n"),
+    (r" 400n 16\)\n", " 400n)\n"),
+    (r"^\* trip points held during the closing ramp[\s\S]*?\n\n", ""),
+    (r"^\+ xadc\.fzq .*\n", ""),
+    (r"^tran 2n 8u ", "tran 2n 7.2u "),
+    (r"^\+ v\(xadc\.fzq\) .*\n\+ v\(hold_l1\) .*\n", ""),
+)
+
+
+def without_closing_ramp(text):
+    for pattern, replacement in CLOSING_RAMP:
+        text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+        if count != 1:
+            raise SystemExit(f"error: the staircase deck no longer has its closing ramp where expected ({pattern})")
+    return text
+
+
 def deck(levels, seed=SEED):
     with open(SOURCE) as handle:
-        text = handle.read()
+        text = without_closing_ramp(handle.read())
     start = text.index("vin vin_s 0 pwl(")
     end = text.index(")\n", start) + 2
     head = text[:start]

@@ -90,7 +90,7 @@ The project needs `signoff`, the sign-off command installed on this machine. Onl
 | VALID | out | logic | rises with CODE, falls when BUSY rises or on RST_N, low from reset until the first EOC |
 | VDD, VSS | supply | 1.08 to 1.32 V | |
 
-H[6:1], L[6:1] and Q[3:1] pass from `dawpa_adc` to `dawpa_logic` inside the IP. The code is `126 + sum over k of (-1)^(k+1) d_k 2^(7-k) + q`, saturated to 0 to 255, with d_k = h_k + l_k - 1 and q the number of flash bits set. The source requirements are those under which the runs named in the results hold. Behind 200 Ohm and 2 nH on the DAC references the idle chain chatters, and the reference bench (`make references`) shows it (`signoff/pending`, `reference_source`).
+H[6:1], L[6:1] and Q[3:1] pass from `dawpa_adc` to `dawpa_logic` inside the IP. The code is `126 + sum over k of (-1)^(k+1) d_k 2^(7-k) + q`, saturated to 0 to 255, with d_k = h_k + l_k - 1 and q the number of flash bits set. The source requirements are those under which the runs named in the results hold. The reference bench (`make references`) drives VREFL, VCM and VREFH through 200 Ohm, 2 nH and a 1 pF pad at the four corners, and the eoc bench drives VREFL_LAD and VREFH_LAD the same way.
 
 ## Blocks
 
@@ -160,11 +160,11 @@ Four planted faults are run by `signoff run`, each a patch applied to a copy. `t
 
 ## Known limits
 
-- The DAC references are buffered inside the IP, and the reference bench behind 200 Ohm and 2 nH counted no comparator edge in idle at any corner (`signoff sim` at 1cf0e75). The buffers' offsets under mismatch (0.8 to 1.5 mV sigma, no trim), their start-up of about 650 ns at ss_hot and their impedance at ss_cold are open (`signoff/pending`, `reference_source`). The results table above comes from the CI run before the buffers and the later start times of the chain benches.
+- The DAC references are buffered inside the IP. Behind 200 Ohm and 2 nH the reference bench counted no comparator edge in idle at any corner and read every code exact except one 1 LSB low at ss_hot, where the buffers' systematic errors (0.32 mV on VCM, 0.65 mV on VREFH) move a level by 0.195 LSB (`make references` at f2a5f49, schematic). The buffers' offsets under mismatch (0.8 to 1.5 mV sigma, no trim), their start-up of about 650 ns at ss_hot and their impedance at ss_cold are open (`signoff/pending`, `reference_source`).
 - VIN must come from at most 50 Ohm with at least 20 pF at the pin, since a DAC flip of stage 1 draws about 0.4 mA through the input units' lead capacitors. That source costs 0.125 % of ADC gain in the 40 kOhm input.
 - A CI run costs 298.9 CPU-minutes, against the 200 that a 2-core machine can give within CI's two hours. The chain benches stay at the trtol of 1 that the logic bridges force and step at most 0.5 ns, since with 2 ns steps the staircase stopped at an EOC at ff_cold and the EOC latch still changes state within one step at xtrtol 7 (`signoff/pending`, `ci_cpu_budget` and `eoc_step_control`).
 - The flash comparators' hysteresis, 0.08 LSB at the input, turns a residue at a code edge into a whole LSB, as in the step onto stage 1's upper trip point at ff_cold. A step that once read 2 LSB low under a relaxed step control was not reproduced, and its cause is not proven (`signoff/pending`, `trip_point_numerics`).
 - The step bench settles a forced DAC flip of the extracted stage 1 to 1 mV in 49.6 ns at tt and 70.8 ns at ss_hot and ss_cold (`signoff sim` on the final circuit), against design figures of 50 and 65 ns (`signoff/pending`, `stage_settling`).
 - The loop bench reaches a true DC operating point at tt, ss_hot and ss_cold, and at ff_cold only through a settled transient (`signoff/pending`, `loop_operating_point`).
 - Under mismatch the stage-1 hysteresis keeps inside its window by 0.1 mV at ff_cold and 1.5 mV at ss_hot in 30 samples.
-- The model's settling is one first-order time constant a stage, fitted to the median of seven step responses, so its timing near a freeze is rough. Its codes rest on the measured DAC levels, gains, offsets and trip points, which the staircase compares. The model adds no noise, and no `.noise` estimate was made, so its ENOB leaves out thermal noise.
+- The model's settling is one first-order time constant a stage, the slowest of four DAC flips, each read as its residue error at the next freeze. That gives 22.0 ns for stage 1 at tt, while the step bench's forced flip leaves the error of a 7.5 ns constant at the next freeze, so the model settles more slowly than the transistors. Its codes rest on the measured DAC levels, gains, offsets and trip points, which the staircase compares. Its input noise is an estimate from a `.noise` run of stage 1 loaded by stage 2 at the bench's corner, 0.33 mV rms at tt.

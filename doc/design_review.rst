@@ -130,13 +130,13 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - FL11
      - The model's DNL ramp steps each conversion from the one before, its most favourable order.
      - high
-     - Not built yet.
-     - later work
+     - DNL and INL come from 16 levels a code, each stepped from 0.3005 V after 200 ns there, as a held peak arrives, with the model's noise off, and the ordered ramp is printed beside them. The stepped DNL is 0.19 to 0.31 LSB where the ordered ramp reads 0.06 to 0.12 LSB (signoff sim at ss_hot and ff_cold). Halving the flash hysteresis in the model lowered the stepped DNL by 0.06 to 0.13 LSB, and the flash keeps its comparator (doc/failures.rst).
+     - dnl row on the stepped ramp at every corner; model bench tests in which a 40 ns stage-1 constant moves the stepped DNL over 2 LSB and leaves the ordered one under 0.1
    * - FL12
      - The model-agreement row cannot tell a characterised model from its design values.
      - high
-     - Not built yet.
-     - later work
+     - The staircase bench prints, level by level, the model's and the transistors' residue at the flash freeze referred to the input, and stage 1's and stage 2's trip points from a slow ramp after the last level against the model's. A characterised model differs by at most 0.111 LSB at tt. No row judges the comparison yet, since the budget's 0.3 LSB also passes the design values (signoff/pending, residue_agreement).
+     - staircase bench; bench tests on a recorded tt run in which a 3 mV stage-1 DAC error fails 0.3 LSB and the characterised model passes
    * - FL13
      - The ladder, the EOC divider and the ramp string put about 37 uA on the DAC reference pins.
      - medium
@@ -160,17 +160,17 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - FL17
      - The model's settling constant is an ill-conditioned fit without the next stage's kick.
      - medium
-     - Not built yet.
-     - later work
+     - Not mended. Two attempts at a constant from the residue at the next freeze failed (doc/failures.rst), and the median of seven tails stays (signoff/pending, model_settling).
+     - characterisation tests on synthetic tails
    * - FL18
      - The model is nominal only, with its noise written as zero.
      - medium
-     - Not built yet.
-     - later work
+     - The characterisation takes the input-referred noise from a .noise run of stage 1 loaded by stage 2 at each corner, over 1 kHz to 10 GHz, written as an estimate, and fails where the rppd resistors give under 10 % of the output noise. At tt it is 0.33 mV rms, of which the resistors give 254 uV of 656 uV at the output, against 231 uV by hand. The model draws it as seeded samples in the ENOB sine, and the static figures and the staircase run with it off. The mismatch target is not built (signoff/pending, model_mismatch).
+     - model bench prints the noise it used and its source; characterisation tests on the noise integral, its referral and the resistor share
    * - FL19
      - Documents and comments contradict the files.
      - low
-     - The planted patches have context lines and apply with git apply. The gain patch's text and the README describe it as it is. The rest of the list is later work.
+     - The planted patches have context lines and apply with git apply. The gain patch's text and the README describe it as it is, the README's hysteresis margins agree with its table, and the datasheet gives the worst gain sample under Max. The flow's SDC gives FZQ at 19.2 ns before EOC at ff_cold and takes 18 ns, and gives the next BUSY edge as later than EOC's 18 ns width. The datasheet's own rework is open (signoff/pending, datasheet_review).
      - reading; git apply --check on every patch
    * - FL20
      - A step onto stage 1's upper trip point at ff_cold moves from +1 to -2 LSB with the numerics while its residue error stays under 0.5 LSB.
@@ -205,5 +205,5 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - AR5
      - With the model's noise on, the DNL figure is mostly sampling noise.
      - medium
-     - Not built yet.
-     - later work
+     - DNL and INL run with the noise off, and the ENOB sine with it on. The model bench prints which noise each figure used.
+     - model bench

@@ -127,8 +127,8 @@ Stage 1 is drawn and extracted, and `make extracted` merges the parallel fingers
 
 | bench | stimulus and load | figures |
 |---|---|---|
-| `staircase` (command) | characterisation, then sixteen levels at 0.3 V + (15k + 8.5) LSB, 400 ns each, SOC 10 ns after each step, whole chain with the logic in Icarus, then the same levels on the model | `code_error_lsb`, `model_agreement_lsb` and the sixteen codes of both |
-| `model` (command) | characterisation, then a model ramp of 16 steps a code over the range and a model sine of 4096 held samples with 127 cycles at 0.2985 V amplitude, each conversion 400 ns | `dnl_lsb`, `inl_lsb`, `sinad_db`, `enob_bits` |
+| `staircase` (command) | characterisation, then sixteen levels at 0.3 V + (15k + 8.5) LSB, 400 ns each, SOC 10 ns after each step, whole chain with the logic in Icarus, then a ramp at 0.15 mV/ns through the four trip windows of stages 1 and 2, then the same levels on the model with its noise off | `code_error_lsb`, `model_agreement_lsb`, the sixteen codes of both, each level's residue at the flash freeze referred to the input on both and `residue_agreement_lsb`, and the trip points of both |
+| `model` (command) | characterisation, then 16 levels a code over the range, each stepped from 0.3005 V after 200 ns there with the noise off, the same levels as an ordered ramp, and a model sine of 4096 held samples with 127 cycles at 0.2985 V amplitude, each conversion 400 ns | `dnl_lsb`, `inl_lsb` (stepped), `dnl_ordered_lsb`, `inl_ordered_lsb`, `sinad_db`, `enob_bits` with the input noise drawn with seed 1 |
 | `logic` (command, no corners) | Icarus bench around the model with its design parameters and the logic: reset with no unknown output, no EOC or VALID without an accepted SOC, 459 conversions against the ideal code, the SOC sequences of the eoc bench, reset during a conversion | `failures` |
 | `flow` (command, no corners) | the stock OpenROAD flow on the logic, slow and fast corners, 5 % derate | `violations`, `setup_slack_ns`, `hold_slack_ns` |
 | `conversion` | ramp at 0.15 mV/ns across a window round each stage-1 and stage-2 trip point, which holds the four trip points, then eight slots of 450 ns: full-scale steps both ways and steps from the low end onto each trip point (stage-1 ones also 0.5 LSB past), SOC with each step | `time_ns`, the code error against the ideal code of each held level, the residue error at the flash freeze referred to the input, each slot's frozen decisions and flash bits beside the flash bits that its residue implies, freeze and EOC times |
@@ -167,4 +167,4 @@ Four planted faults are run by `signoff run`, each a patch applied to a copy. `t
 - The step bench settles a forced DAC flip of the extracted stage 1 to 1 mV in 49.6 ns at tt and 70.8 ns at ss_hot and ss_cold (`signoff sim` on the final circuit), against design figures of 50 and 65 ns (`signoff/pending`, `stage_settling`).
 - The loop bench reaches a true DC operating point at tt, ss_hot and ss_cold, and at ff_cold only through a settled transient (`signoff/pending`, `loop_operating_point`).
 - Under mismatch the stage-1 hysteresis keeps inside its window by 0.1 mV at ff_cold and 1.5 mV at ss_hot in 30 samples.
-- The model's settling is one first-order time constant a stage, the slowest of four DAC flips, each read as its residue error at the next freeze. That gives 22.0 ns for stage 1 at tt, while the step bench's forced flip leaves the error of a 7.5 ns constant at the next freeze, so the model settles more slowly than the transistors. Its codes rest on the measured DAC levels, gains, offsets and trip points, which the staircase compares. Its input noise is an estimate from a `.noise` run of stage 1 loaded by stage 2 at the bench's corner, 0.33 mV rms at tt.
+- The model's settling is one first-order time constant a stage, the median of seven step tails with fixed loads, so the next stage's DAC kick is left out (`signoff/pending`, `model_settling`). Its codes rest on the measured DAC levels, gains, offsets and trip points, which the staircase compares, with the residue at the flash freeze printed level by level. Its input noise is an estimate from a `.noise` run of stage 1 loaded by stage 2 at the bench's corner, 0.33 mV rms at tt.

@@ -1,4 +1,4 @@
-DAWPA comparator alone, hysteresis under a slow triangle through a 0.675 V threshold
+DAWPA comparator alone, hysteresis under a static triangle through a 0.675 V threshold
 
 * supply ramps up first and the run skips the operating point, which the comparator makes unreliable
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -7,8 +7,8 @@ rth vth_s vth 5k
 cth vth 0 0.3p
 vfz fz 0 0
 
-* 0.1 mV/ns from 1.5 us, as in the chain's hysteresis bench
-vin vin_s 0 pwl(0 0.645 1.5u 0.645 2.1u 0.705 2.7u 0.645)
+* 4 mV/us through 30 mV beyond the threshold, where the trips lie, as in the chain's hysteresis bench
+vin vin_s 0 pwl(0 0.645 1.5u 0.645 1.82u 0.677 9.32u 0.707 9.35u 0.71 9.72u 0.673 17.22u 0.643)
 rin vin_s vin 10
 
 * bias as in a stage: the generator's output into the stage's reference diode
@@ -35,7 +35,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vin out vth vdd
-tran 0.5n 2.7u 1.4u uic
+tran 5n 17.22u 1.4u uic
 wrdata comparator.txt v(vin) v(out) v(vth) v(vdd)
 rusage totalcputime
 .endc

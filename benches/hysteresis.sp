@@ -1,4 +1,4 @@
-DAWPA stage-1 comparator hysteresis, slow triangle through both trip points
+DAWPA stage-1 comparator hysteresis, static triangle through both trip points
 
 * supply ramps up first and the run skips the operating point, which the comparators make unreliable
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -10,8 +10,8 @@ vrefh vrefh_s 0 0.9
 rrefh vrefh_s vrefh 5
 vfz fz 0 0
 
-* 0.1 mV/ns from 1.5 us, so 5 ns of comparator delay moves a trip by 0.5 mV
-vin vin_s 0 pwl(0 0.49 1.5u 0.49 3.7u 0.71 5.9u 0.49)
+* 4 mV/us through 30 mV beyond each threshold, where the trips lie, and 0.1 mV/ns between
+vin vin_s 0 pwl(0 0.49 1.5u 0.49 1.87u 0.527 9.37u 0.557 10.57u 0.677 18.07u 0.707 18.1u 0.71 18.47u 0.673 25.97u 0.643 27.17u 0.523 34.67u 0.493)
 rin vin_s vin 10
 
 xbias ib1 ib2 ib3 ib4 ib5 ib6 ibf ibe vdd 0 dawpa_bias
@@ -32,14 +32,15 @@ cw4 h2 0 20f
 cw5 l2 0 20f
 cw6 r2 0 20f
 
-.option method=gear reltol=1e-4
+* trtol 1 as in the chain benches, since at 7 some mismatch samples stopped at a dac flip with timestep too small
+.option method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vin h1 l1 t675 t525 vdd
-tran 0.5n 5.9u 1.4u uic
+tran 5n 34.67u 1.4u uic
 wrdata hysteresis.txt v(vin) v(h1) v(l1) v(t675) v(t525) v(vdd)
 rusage totalcputime
 .endc

@@ -267,14 +267,27 @@ def event_times(table, start, nets):
             for net in nets]
 
 
+# a trip read where vin moves faster than this carries the comparator's delay into the band
+STATIC_SLOPE = 5e3
+STATIC_SPAN = 200e-9
+
+
+def static_trip(time, vin, out, level, edge, what):
+    at = first_crossing(time, out, level, edge, what=what)
+    slope = abs(value_at(time, vin, at) - value_at(time, vin, at - STATIC_SPAN)) / STATIC_SPAN
+    if slope > STATIC_SLOPE:
+        raise MeasureError(f"{what} trips ({edge}) where vin moves {slope * 1e-3:.1f} mV/us, outside the slow windows")
+    return value_at(time, vin, at)
+
+
 def hysteresis(table, bit, threshold):
-    """Rising and falling trips of one comparator under a slow triangle, and the window's centre error."""
+    """Rising and falling trips of one comparator under a static triangle, and the window's centre error."""
     half = supply_half(table)
     time = column(table, "time")
     vin = column(table, "v(vin)")
     out = column(table, bit)
-    up = value_at(time, vin, first_crossing(time, out, half, "rise", what=bit))
-    down = value_at(time, vin, first_crossing(time, out, half, "fall", what=bit))
+    up = static_trip(time, vin, out, half, "rise", bit)
+    down = static_trip(time, vin, out, half, "fall", bit)
     centre = (up + down) / 2 - column(table, threshold)[-1]
     return up, down, up - down, centre
 

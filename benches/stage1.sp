@@ -22,8 +22,8 @@ xd6 ib6 ib6 0 0 sg13_lv_nmos w=2u l=2u
 xdf ibf ibf 0 0 sg13_lv_nmos w=2u l=2u
 xde ibe ibe 0 0 sg13_lv_nmos w=2u l=2u
 
-* 0.1 mV/ns from 1.5 us, after the supply ramp
-vin vin_s 0 pwl(0 0.49 1.5u 0.49 3.7u 0.71 5.9u 0.49)
+* 4 mV/us through 30 mV beyond each threshold, where the trips lie, and 0.1 mV/ns between
+vin vin_s 0 pwl(0 0.49 1.5u 0.49 1.87u 0.527 9.37u 0.557 10.57u 0.677 18.07u 0.707 18.1u 0.71 18.47u 0.673 25.97u 0.643 27.17u 0.523 34.67u 0.493)
 rin vin_s vin 10
 
 xstage1 vin r1 r1 vrefl vcm vrefh t675 t525 fz h1 l1 ib vdd 0 dawpa_stage1
@@ -38,14 +38,15 @@ xml vdd r1 tail_l 0 sg13_lv_nmos w=12u l=1u ng=3
 xrh tail_h 0 0 rppd w=1u l=115u                       ; 30 kOhm, about the 12 uA tail of the pair
 xrl tail_l 0 0 rppd w=1u l=115u
 
-.option method=gear reltol=1e-4
+* trtol 1 as in the chain benches, since at 7 some mismatch samples stopped at a dac flip with timestep too small
+.option method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vin h1 l1 t675 t525 vdd
-tran 0.5n 5.9u 1.4u uic
+tran 5n 34.67u 1.4u uic
 wrdata hysteresis.txt v(vin) v(h1) v(l1) v(t675) v(t525) v(vdd)
 rusage totalcputime
 .endc

@@ -352,24 +352,62 @@ def test_residue_agreement_fails_on_missing_or_garbled_residues(transistor, mode
 
 # hysteresis
 
-def test_hysteresis_known_trips(tmp_path):
-    rows = []
-    up, down = 0.690, 0.661
-    state = 0
-    for step in range(2001):
-        time = step * 1e-9
-        vin = 0.49 + 0.22 * (step / 1000 if step <= 1000 else (2000 - step) / 1000)
-        if step <= 1000 and vin >= up:
+STATIC_TRIANGLE = ((1.5e-6, 0.49), (1.87e-6, 0.527), (9.37e-6, 0.557), (10.57e-6, 0.677), (18.07e-6, 0.707),
+                   (18.1e-6, 0.71), (18.47e-6, 0.673), (25.97e-6, 0.643), (27.17e-6, 0.523), (34.67e-6, 0.493))
+
+
+def triangle_table(tmp_path, up, down, delay=30e-9, points=STATIC_TRIANGLE):
+    """A comparator with trips at up and down and a fixed delay, under a piecewise-linear vin."""
+    times = [1.4e-6 + step * 5e-9 for step in range(int((points[-1][0] - 1.4e-6) / 5e-9) + 1)]
+
+    def vin_at(time):
+        if time <= points[0][0]:
+            return points[0][1]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if time <= t1:
+                return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        return points[-1][1]
+
+    rows, state = [], 0
+    for time in times:
+        seen = vin_at(time - delay)
+        if seen >= up:
             state = 1
-        if step > 1000 and vin <= down:
+        elif seen <= down:
             state = 0
-        rows.append([time, vin, 1.2 * state, 0.675, 1.2])
-    table = measure.read_table(write_table(tmp_path / "h.txt", ["time", "v(vin)", "v(h1)", "v(t675)", "v(vdd)"], rows))
-    rising, falling, width, centre = measure.hysteresis(table, "v(h1)", "v(t675)")
-    assert rising == pytest.approx(up, abs=5e-4)
-    assert falling == pytest.approx(down, abs=5e-4)
-    assert width == pytest.approx(0.029, abs=1e-3)
-    assert centre == pytest.approx(0.0005, abs=1e-3)
+        rows.append([time, vin_at(time), 1.2 * state, 0.675, 1.2])
+    names = ["time", "v(vin)", "v(h1)", "v(t675)", "v(vdd)"]
+    return measure.read_table(write_table(tmp_path / "h.txt", names, rows))
+
+
+def test_hysteresis_known_trips(tmp_path):
+    rising, falling, width, centre = measure.hysteresis(triangle_table(tmp_path, 0.690, 0.661), "v(h1)", "v(t675)")
+    assert rising == pytest.approx(0.690, abs=2e-4)
+    assert falling == pytest.approx(0.661, abs=2e-4)
+    assert width == pytest.approx(0.029, abs=3e-4)
+    assert centre == pytest.approx(0.0005, abs=3e-4)
+
+
+def test_hysteresis_wide_band_off_centre(tmp_path):
+    rising, falling, width, centre = measure.hysteresis(triangle_table(tmp_path, 0.700, 0.656), "v(h1)", "v(t675)")
+    assert width == pytest.approx(0.044, abs=3e-4)
+    assert centre == pytest.approx(0.003, abs=3e-4)
+
+
+def test_hysteresis_trip_in_fast_segment_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.hysteresis(triangle_table(tmp_path, 0.7085, 0.661), "v(h1)", "v(t675)")
+
+
+def test_hysteresis_fast_triangle_fails(tmp_path):
+    fast = ((1.5e-6, 0.49), (3.7e-6, 0.71), (5.9e-6, 0.49))
+    with pytest.raises(measure.MeasureError):
+        measure.hysteresis(triangle_table(tmp_path, 0.690, 0.661, points=fast), "v(h1)", "v(t675)")
+
+
+def test_hysteresis_no_trip_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.hysteresis(triangle_table(tmp_path, 0.750, 0.661), "v(h1)", "v(t675)")
 
 
 # loop gain from a Tian probe

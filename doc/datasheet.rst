@@ -223,13 +223,13 @@ Key parameters
      - %
      - extracted stage 1
      - gain, CI
-   * - Comparator hysteresis, stage 1
+   * - Comparator hysteresis, stage 1, static
      - 24.2
-     - 34.1
-     - 40.1
+     - 32.0
+     - 35.7
      - mV
      - extracted stage 1
-     - hysteresis, CI
+     - hysteresis, signoff sim at f10e288
    * - Loop phase margin, worst stage
      - 77.1
      - 79.0
@@ -282,7 +282,9 @@ Key parameters
 
 The model rows come from CI, whose characterisation ran at trtol 1. Supply power was simulated at tt only, as the specification sets it. The gain error and the op-amp gain come from 30 fixed-seed mismatch samples at tt, whose lowest loaded op-amp gain is 85.2 dB at 0.3 V and at 0.9 V out. The ENOB leaves out thermal noise. The model adds none, since ngspice has no periodic noise analysis and no ``.noise`` estimate was made for this datasheet.
 
-Under 30 fixed-seed mismatch samples (``make mismatch``, outside CI, extracted stage 1 in the hysteresis bench) the stage-1 hysteresis spans 32.4 to 43.5 mV at ss_hot and 20.1 to 28.1 mV at ff_cold, with sigmas of 2.3 and 1.8 mV.
+The hysteresis is read statically, on a triangle of 4 mV/us through each trip point. Beyond the four corners it is least at ff, 1.08 V and -40 C (22.4 mV) and largest at ss, 1.32 V and 85 C (39.5 mV), in the stage-1 configuration's bench with a fixed stage-2 load (``signoff sim`` at f10e288, extracted stage 1).
+
+Under 30 fixed-seed mismatch samples (``make mismatch`` at f10e288, outside CI, extracted stage 1 in the hysteresis bench) the static stage-1 hysteresis spans 27.0 to 38.7 mV at ss_hot and 19.6 to 27.3 mV at ff_cold, with sigmas of 2.45 and 1.75 mV. One sample at ff_cold falls 0.4 mV under 20 mV.
 
 Curves
 ------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation only, and the first landed circuit was reviewed once more. The table keeps every fault that held, its severity, the fix taken, and the test or run that covers it. DR1 to DR8 come from the first review of the plan, C1 to C5 from the second, FL1 to FL7 from the review of the first landed circuit, FL8 to FL21 from the review of the built converter, and AR1 to AR5 from the review of the plan's changes that answer them. A row whose fix is not built yet says so.
+The plan was reviewed twice before design work, by reading and hand calculation only, and the first landed circuit was reviewed once more. The table keeps every fault that held, its severity, the fix taken, and the test or run that covers it. DR1 to DR8 come from the first review of the plan, C1 to C5 from the second, FL1 to FL7 from the review of the first landed circuit, FL8 to FL21 from the review of the built converter, FL22 from a static measurement of the stage-1 hysteresis, and AR1 to AR5 from the review of the plan's changes that answer them. A row whose fix is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - With a strong-inversion input pair the hysteresis goes as 1/(mu R) and falls to 18 to 19.5 mV at the fast-transistor, slow-resistor crossing.
      - medium
      - The comparator pair and mirrors run in weak or moderate inversion.
-     - hysteresis bench at every corner, the stage-1 configuration's bench at the crossings ff_hot_low and ss_cold_bcs, and make crossings
+     - hysteresis bench at every corner, the stage-1 configuration's bench at the crossings ff_hot_low, ss_cold_bcs, ff_cold_low and ss_hot_high, and make crossings
    * - DR7
      - A 20 ns SOC pulse resets the ramp before EOC, SOC held high re-arms the ramp part-way, and VALID cleared by SOC needs a flop that the flow never times.
      - medium
@@ -156,7 +156,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Under mismatch the hysteresis leaves the window at ss_hot, and its nominal spans 25.3 to 42.3 mV over the corners.
      - medium
      - The comparator's input pair is twice as wide, deeper in weak inversion, and the cross-coupled load has 15 fingers against 8. The ramp comparators keep the first sizes so that the freezes do not move.
-     - make mismatch (30 samples at ss_hot and ff_cold): stage 1 in the hysteresis bench 32.4 to 43.5 mV at ss_hot (worst sample 7) and 20.1 to 28.1 mV at ff_cold (worst sample 14); hysteresis row at every corner in CI, 24.2 to 40.1 mV
+     - make mismatch (30 samples at ss_hot and ff_cold): static stage-1 hysteresis 27.0 to 38.7 mV at ss_hot and 19.6 to 27.3 mV at ff_cold, one sample under 20 mV; hysteresis row at every corner, 24.2 to 35.7 mV
    * - FL17
      - The model's settling constant is an ill-conditioned fit without the next stage's kick.
      - medium
@@ -182,6 +182,11 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - high
      - Stage 1 is simulated from a finger-merged extracted netlist that make builds and the cell's extracted key names (501 to 133 MOS). The conversion bench converts once in each 450 ns slot, and the gain fault runs a nominal row. The clean-clone CI run at c052a83 took 41 minutes and 298.9 CPU-minutes. The chain stays at trtol 1 with steps of at most 0.5 ns, since the EOC latch still changes state within one step at xtrtol 7 (signoff/pending, ci_cpu_budget and eoc_step_control).
      - .ci/run prints its wall time and CPU minutes
+   * - FL22
+     - Read statically, stage-1 hysteresis is 18.3 mV at ff, 1.08 V, -40 C, since the swing clamp conducts near the trip.
+     - medium
+     - Clamp bias halved, giving 22.4 to 39.5 mV.
+     - hysteresis bench, stage-1 configuration at ff_cold_low and ss_hot_high
    * - AR1
      - A defined EOC width cannot be built as planned, and SOC held high can restart the ramp.
      - high

@@ -283,3 +283,12 @@ Settling constant from the residue at the next freeze
 -----------------------------------------------------
 
 Two attempts to characterise each stage's settling as the code sees it failed. With whole next stages as loads in the characterisation deck, ss_cold stopped with timestep too small at stage 2's summing node at 3.108 us. With the fixed loads and the constant taken from the residue error one freeze interval after each DAC flip, stage 1 gave 22 ns at tt against 7.5 ns from a forced flip in the step bench, since the input's part of each step arrives a comparator delay before the DAC's, and at ff_cold two flips with the input falling gave 6.7 and 13.9 ns, which the characterisation's factor-of-2 check refused. The characterisation keeps the median of seven tails, and a forced-flip segment like the step bench's is the next attempt.
+
+Stage-1 hysteresis under 20 mV when fast and cold
+-------------------------------------------------
+
+The hysteresis benches drove a 0.1 mV/ns triangle. Near its trip point a comparator decides 25 to 30 ns after its input crosses, so each trip was read about 3 mV late and the band 5 to 6 mV too wide. Under a static triangle, 4 mV/us through each trip, the extracted stage 1 read 19.6 and 19.9 mV at ff_cold and 18.3 and 19.0 mV at ff, 1.08 V and -40 C, under the 20 mV floor. No corner of either configuration had reached the fast and cold end at low supply.
+
+The swing clamp conducted near the trip point, most when fast and cold. With the clamp's gate at VDD the band on the schematic spanned 25.2 to 40.8 mV over the five stage-1 corners, against 18.1 to 36.1 mV with the clamp, so the clamp took 7.0 mV at the low end and 4.7 mV at the high end. A larger cross-coupled load raised both ends together, to 20.9 to 41.3 mV with 16 fingers against 8 and 23.5 to 46.1 mV with 17. Wider or shorter cross fingers, which change the ratio in smaller steps, spread the band further (21.1 to 44.4 mV with 14 fingers of 0.35 um). A replica at 24 or 32 times the load raised the low end only to 19.6 and 20.6 mV, and the replica at 32 times with a halved bias stopped one run with timestep too small. The clamp's bias mirror is now 4 um long, which halves its current to about 0.37 uA and lowers the clamp's gate by two subthreshold steps. The stage comparators then decide about 0.4 ns later at 10 mV of overdrive and the flash about 1 ns later (characterisation at ss_hot, schematic). The EOC block's comparators keep the 2 um mirror, so the freezes do not move.
+
+At ngspice's default trtol of 7, some mismatch samples of the static hysteresis bench stopped with timestep too small at VREFL during a DAC flip: 4 of 60 with a 5 ns maximum step, 2 of 60 with 2 ns, and 3 of 60 with a 1 pF pad on each reference. The stage-1 hysteresis benches now run at trtol 1, as the chain benches do, with a 5 ns maximum step, and all 60 samples run through.

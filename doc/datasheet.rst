@@ -305,7 +305,7 @@ Settling of stage 1 after a forced decision is released, from the step bench at 
 
 .. image:: settling_tt.png
 
-Stage 1 as drawn by ``layout/dawpa_stage1.py`` and checked in CI's stage-1 configuration, plotted by ``tools/plot_layout.py``.
+Stage 1 as drawn by ``layout/dawpa_stage1.py`` and checked by ``signoff run`` of the stage-1 configuration on the layout of f10e288, plotted by ``tools/plot_layout.py``.
 
 .. image:: stage1_layout.png
 

@@ -54,7 +54,7 @@ In the same CI run the eoc bench, with the EOC block's reference pair behind 200
 - The reference bench (`signoff sim`) found the idle chain chattering behind 200 Ohm and 2 nH at tt, and behind 50 Ohm at ff_cold, with 25 pF on each DAC reference. Behind 5 Ohm and 2 nH it counted 1 comparator edge in idle at tt and 6 at ss_hot, with codes right and references within 1.8 mV at every freeze, and stopped with timestep too small at ss_cold and ff_cold. Three attempts at 200 Ohm are in `doc/failures.rst` (`signoff/pending`, `reference_source`).
 - Copies of the step bench run with ngspice at tt put VIN's dip at a DAC flip at 4.5 mV behind 10 Ohm, 33 mV behind 100 Ohm, 70 mV behind 1 kOhm and 2.7 mV behind the stated 50 Ohm and 20 pF, where stage 1 settles to 1 mV in 49.5 ns.
 
-The staircase at typical from the same CI run (staircase bench at tt, extracted stage 1), drawn by `tools/plot_staircase.py` from the run's table. The layout picture below comes from the stage-1 configuration of the same run. `doc/datasheet.rst` has the model's DNL, INL and spectrum from the same run, and the settling of a forced decision from an earlier run that it names.
+The staircase at typical from the same CI run (staircase bench at tt, extracted stage 1), drawn by `tools/plot_staircase.py` from the run's table. The layout picture below comes from `signoff run` of the stage-1 configuration on the layout of f10e288. `doc/datasheet.rst` has the model's DNL, INL and spectrum from the same run, and the settling of a forced decision from an earlier run that it names.
 
 ![staircase at tt](doc/staircase_tt.png)
 

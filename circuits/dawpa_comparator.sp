@@ -1,4 +1,4 @@
-.subckt dawpa_comparator inp inn out vbn vdd vss pair_width=24u pair_fingers=6 cross_width=4.5u cross_fingers=15 clamp_length=4u
+.subckt dawpa_comparator inp inn out vbn vdd vss pair_width=24u pair_fingers=6 cross_width=4.8u cross_fingers=16
 
 * tail
 xm1 tail vbn vss vss sg13_lv_nmos w=2.4u l=2u                       ; 12 uA, 1.2 times the bias diode
@@ -10,8 +10,8 @@ xm3 right inn tail vss sg13_lv_nmos w={pair_width} l=1u ng={pair_fingers} ; deep
 * hysteresis load
 xm4 left left vdd vdd sg13_lv_pmos w=2.4u l=0.35u ng=8              ; low vsg keeps the pair saturated at 0.75 V
 xm5 right right vdd vdd sg13_lv_pmos w=2.4u l=0.35u ng=8            ; low vsg keeps the pair saturated at 0.75 V
-xm6 left right vdd vdd sg13_lv_pmos w={cross_width} l=0.35u ng={cross_fingers} ; 15 to 8 fingers sets the hysteresis
-xm7 right left vdd vdd sg13_lv_pmos w={cross_width} l=0.35u ng={cross_fingers} ; 15 to 8 fingers sets the hysteresis
+xm6 left right vdd vdd sg13_lv_pmos w={cross_width} l=0.35u ng={cross_fingers} ; 16 to 8 fingers centres the static band in its window
+xm7 right left vdd vdd sg13_lv_pmos w={cross_width} l=0.35u ng={cross_fingers} ; 16 to 8 fingers centres the static band in its window
 
 * swing clamp
 * the clamp holds the off side of the load about 0.3 V below vdd, so a decision does not wait for that node to slew
@@ -20,7 +20,7 @@ xm7 right left vdd vdd sg13_lv_pmos w={cross_width} l=0.35u ng={cross_fingers} ;
 xm8 left clamp right vdd sg13_lv_pmos w=2u l=0.35u                  ; passes the cross current of the off side
 xm9 replica replica vdd vdd sg13_lv_pmos w=38.4u l=0.35u ng=16      ; 16 times the load, sets the clamp margin
 xm10 clamp clamp replica vdd sg13_lv_pmos w=2u l=0.35u              ; copy of the clamp
-xm11 clamp vbn vss vss sg13_lv_nmos w=0.15u l={clamp_length}        ; about 0.37 uA, so the clamp stays off at the trip when fast and cold
+xm11 clamp vbn vss vss sg13_lv_nmos w=0.15u l=2u                    ; about 0.75 uA, smallest mirror
 
 * output stage
 xm12 stage left vdd vdd sg13_lv_pmos w=2.4u l=0.35u ng=8            ; copy of the load, slews the output

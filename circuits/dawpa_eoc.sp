@@ -33,15 +33,15 @@ xrdiv7 tap7 tap8 vss rppd w=2u l=16.13u                              ; sets the 
 xrdiv8 tap8 vrefh vss rppd w=2u l=119.78u                            ; 60 kOhm string, 10 uA
 
 * comparators
-* keep the first pair, ratio and clamp bias here, since a wider pair loads the ramp node and moves every freeze 15 ns later
-xcmp1 ramp tap1 cmp1 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14 clamp_length=2u
-xcmp2 ramp tap2 cmp2 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14 clamp_length=2u
-xcmp3 ramp tap3 cmp3 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14 clamp_length=2u
-xcmp4 ramp tap4 cmp4 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14 clamp_length=2u
-xcmp5 ramp tap5 cmp5 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14 clamp_length=2u
-xcmp6 ramp tap6 cmp6 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14 clamp_length=2u
-xcmpq ramp tap7 cmpq ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14 clamp_length=2u
-xcmpe ramp tap8 cmpe ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14 clamp_length=2u
+* keep the first pair and ratio here, since a wider pair loads the ramp node and moves every freeze 15 ns later
+xcmp1 ramp tap1 cmp1 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14
+xcmp2 ramp tap2 cmp2 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14
+xcmp3 ramp tap3 cmp3 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14
+xcmp4 ramp tap4 cmp4 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14
+xcmp5 ramp tap5 cmp5 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14
+xcmp6 ramp tap6 cmp6 ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14
+xcmpq ramp tap7 cmpq ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14
+xcmpe ramp tap8 cmpe ib vdd vss dawpa_comparator pair_width=12u pair_fingers=3 cross_width=4.2u cross_fingers=14
 
 * freeze drivers
 xmfb1n fzb1 cmp1 vss vss sg13_lv_nmos w=0.5u l=0.13u                 ; small load on the comparator

@@ -8,6 +8,10 @@ vvcm vcm_s 0 0.6
 rvcm vcm_s vcm 5
 vrefh vrefh_s 0 0.9
 rrefh vrefh_s vrefh 5
+
+* the ip's own reference decoupling, since bare nodes behind 5 Ohm stopped mismatch runs at a dac flip
+xdecap vrefl vcm vrefh 0 dawpa_decap
+
 vfz fz 0 0
 
 * 4 mV/us through 30 mV beyond each threshold, where the trips lie, and 0.1 mV/ns between
@@ -32,7 +36,7 @@ cw4 h2 0 20f
 cw5 l2 0 20f
 cw6 r2 0 20f
 
-* trtol 1 as in the chain benches, since at 7 some mismatch samples stopped at a dac flip with timestep too small
+* trtol 1 as in the chain benches
 .option method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-DAWPA stage 1 alone, comparator hysteresis under a slow triangle, fixed stage-2 input load
+DAWPA stage 1 alone, comparator hysteresis under a static triangle, fixed stage-2 input load
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 vrefl vrefl_s 0 0.3
@@ -7,6 +7,11 @@ vvcm vcm_s 0 0.6
 rvcm vcm_s vcm 5
 vrefh vrefh_s 0 0.9
 rrefh vrefh_s vrefh 5
+
+* the ip's own reference decoupling, since bare nodes behind 5 Ohm stopped mismatch runs at a dac flip
+.include $ROOT/circuits/dawpa_decap.sp
+xdecap vrefl vcm vrefh 0 dawpa_decap
+
 vfz fz 0 0
 
 * bias generator and ladder of the chain, the other bias outputs into their block diodes
@@ -38,7 +43,7 @@ xml vdd r1 tail_l 0 sg13_lv_nmos w=12u l=1u ng=3
 xrh tail_h 0 0 rppd w=1u l=115u                       ; 30 kOhm, about the 12 uA tail of the pair
 xrl tail_l 0 0 rppd w=1u l=115u
 
-* trtol 1 as in the chain benches, since at 7 some mismatch samples stopped at a dac flip with timestep too small
+* trtol 1 as in the chain benches
 .option method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ cw4 h2 0 20f
 cw5 l2 0 20f
 cw6 r2 0 20f
 
-* trtol 1 as in the chain benches
+* trtol 1 and 1 ns steps, since coarser steps stopped mismatch samples at a dac flip with timestep too small
 .option method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
@@ -44,7 +44,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vin h1 l1 t675 t525 vdd
-tran 5n 34.67u 1.4u uic
+tran 1n 34.67u 1.4u uic
 wrdata hysteresis.txt v(vin) v(h1) v(l1) v(t675) v(t525) v(vdd)
 rusage totalcputime
 .endc

@@ -43,7 +43,7 @@ xml vdd r1 tail_l 0 sg13_lv_nmos w=12u l=1u ng=3
 xrh tail_h 0 0 rppd w=1u l=115u                       ; 30 kOhm, about the 12 uA tail of the pair
 xrl tail_l 0 0 rppd w=1u l=115u
 
-* trtol 1 as in the chain benches
+* trtol 1 and 1 ns steps, since coarser steps stopped mismatch samples at a dac flip with timestep too small
 .option method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
@@ -51,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vin h1 l1 t675 t525 vdd
-tran 5n 34.67u 1.4u uic
+tran 1n 34.67u 1.4u uic
 wrdata hysteresis.txt v(vin) v(h1) v(l1) v(t675) v(t525) v(vdd)
 rusage totalcputime
 .endc

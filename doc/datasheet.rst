@@ -224,12 +224,12 @@ Key parameters
      - extracted stage 1
      - gain, CI
    * - Comparator hysteresis, stage 1, static
-     - 24.2
-     - 32.0
-     - 35.7
+     - 22.5
+     - 32.5
+     - 38.4
      - mV
      - extracted stage 1
-     - hysteresis, signoff sim at f10e288
+     - hysteresis, signoff sim at baf9b37
    * - Loop phase margin, worst stage
      - 77.1
      - 79.0
@@ -253,11 +253,11 @@ Key parameters
      - startup, CI
    * - Stage 1 area
      -
-     - 72943
+     - 73708
      -
      - um2
      - layout
-     - stage-1 configuration, CI
+     - stage-1 configuration, signoff run at 3ce3c74
    * - Logic cell area, routed, without fill
      -
      - 3021
@@ -282,9 +282,9 @@ Key parameters
 
 The model rows come from CI, whose characterisation ran at trtol 1. Supply power was simulated at tt only, as the specification sets it. The gain error and the op-amp gain come from 30 fixed-seed mismatch samples at tt, whose lowest loaded op-amp gain is 85.2 dB at 0.3 V and at 0.9 V out. The ENOB leaves out thermal noise. The model adds none, since ngspice has no periodic noise analysis and no ``.noise`` estimate was made for this datasheet.
 
-The hysteresis is read statically, on a triangle of 4 mV/us through each trip point. Beyond the four corners it is least at ff, 1.08 V and -40 C (22.4 mV) and largest at ss, 1.32 V and 85 C (39.5 mV), in the stage-1 configuration's bench with a fixed stage-2 load (``signoff sim`` at f10e288, extracted stage 1).
+The hysteresis is read statically, on a triangle of 4 mV/us through each trip point. Beyond the four corners it is least at ff, 1.08 V and -40 C (21.1 mV) and largest at ss, 1.32 V and 85 C (41.6 mV), in the stage-1 configuration's bench with a fixed stage-2 load (``signoff sim`` at baf9b37, extracted stage 1).
 
-Under 30 fixed-seed mismatch samples (``make mismatch`` at f10e288, outside CI, extracted stage 1 in the hysteresis bench) the static stage-1 hysteresis spans 27.0 to 38.7 mV at ss_hot and 19.6 to 27.3 mV at ff_cold, with sigmas of 2.45 and 1.75 mV. One sample at ff_cold falls 0.4 mV under 20 mV.
+Under 30 fixed-seed mismatch samples (``make mismatch`` at baf9b37, outside CI, extracted stage 1 in the hysteresis bench) the static stage-1 hysteresis spans 31.7 to 41.3 mV at ss_hot and 18.5 to 27.3 mV at ff_cold, with sigmas of 2.36 and 1.71 mV. Two samples at ff_cold fall under 20 mV.
 
 Curves
 ------
@@ -305,7 +305,7 @@ Settling of stage 1 after a forced decision is released, from the step bench at 
 
 .. image:: settling_tt.png
 
-Stage 1 as drawn by ``layout/dawpa_stage1.py`` and checked by ``signoff run`` of the stage-1 configuration on the layout of f10e288, plotted by ``tools/plot_layout.py``.
+Stage 1 as drawn by ``layout/dawpa_stage1.py`` and checked by ``signoff run`` of the stage-1 configuration on the layout of 3ce3c74, plotted by ``tools/plot_layout.py``.
 
 .. image:: stage1_layout.png
 

@@ -155,8 +155,8 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - FL16
      - Under mismatch the hysteresis leaves the window at ss_hot, and its nominal spans 25.3 to 42.3 mV over the corners.
      - medium
-     - The comparator's input pair is twice as wide, deeper in weak inversion, and the cross-coupled load has 15 fingers against 8. The ramp comparators keep the first sizes so that the freezes do not move.
-     - make mismatch (30 samples at ss_hot and ff_cold): static stage-1 hysteresis 27.0 to 38.7 mV at ss_hot and 19.6 to 27.3 mV at ff_cold, one sample under 20 mV; hysteresis row at every corner, 24.2 to 35.7 mV
+     - The comparator's input pair is twice as wide, deeper in weak inversion, and the cross-coupled load had 15 fingers against 8, now 16. The ramp comparators keep the first sizes so that the freezes do not move.
+     - make mismatch (30 samples at ss_hot and ff_cold): static stage-1 hysteresis 31.7 to 41.3 mV at ss_hot and 18.5 to 27.3 mV at ff_cold, two samples under 20 mV; hysteresis row at every corner, 22.5 to 38.4 mV
    * - FL17
      - The model's settling constant is an ill-conditioned fit without the next stage's kick.
      - medium
@@ -183,9 +183,9 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Stage 1 is simulated from a finger-merged extracted netlist that make builds and the cell's extracted key names (501 to 133 MOS). The conversion bench converts once in each 450 ns slot, and the gain fault runs a nominal row. The clean-clone CI run at c052a83 took 41 minutes and 298.9 CPU-minutes. The chain stays at trtol 1 with steps of at most 0.5 ns, since the EOC latch still changes state within one step at xtrtol 7 (signoff/pending, ci_cpu_budget and eoc_step_control).
      - .ci/run prints its wall time and CPU minutes
    * - FL22
-     - Read statically, stage-1 hysteresis is 18.3 mV at ff, 1.08 V, -40 C, since the swing clamp conducts near the trip.
+     - Read statically, stage-1 hysteresis is 18.3 mV at ff, 1.08 V, -40 C.
      - medium
-     - Clamp bias halved, giving 22.4 to 39.5 mV.
+     - Cross-coupled load at 16 fingers against 8, 21.1 to 41.6 mV.
      - hysteresis bench, stage-1 configuration at ff_cold_low and ss_hot_high
    * - AR1
      - A defined EOC width cannot be built as planned, and SOC held high can restart the ramp.

@@ -48,7 +48,7 @@ Each stage absorbs a decision error of up to 75 mV at its input. The plan spends
      - Run
    * - Half the hysteresis
      - 22.5 mV at most
-     - 11.2 to 19.7 mV, static, extracted stage 1
+     - 10.6 to 20.8 mV, static, extracted stage 1
      - hysteresis bench at four corners and the stage-1 configuration at five
    * - Comparator offset, 3 sigma
      - 15 mV

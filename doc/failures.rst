@@ -287,8 +287,10 @@ Two attempts to characterise each stage's settling as the code sees it failed. W
 Stage-1 hysteresis under 20 mV when fast and cold
 -------------------------------------------------
 
-The hysteresis benches drove a 0.1 mV/ns triangle. Near its trip point a comparator decides 25 to 30 ns after its input crosses, so each trip was read about 3 mV late and the band 5 to 6 mV too wide. Under a static triangle, 4 mV/us through each trip, the extracted stage 1 read 19.6 and 19.9 mV at ff_cold and 18.3 and 19.0 mV at ff, 1.08 V and -40 C, under the 20 mV floor. No corner of either configuration had reached the fast and cold end at low supply.
+The hysteresis benches drove a 0.1 mV/ns triangle. Near its trip point a comparator decides 25 to 30 ns after its input crosses, so each trip was read about 3 mV late and the band 5 to 6 mV too wide, and the 15 to 8 load ratio had been set against those figures. Under a static triangle, 4 mV/us through each trip, the extracted stage 1 read 19.6 and 19.9 mV at ff_cold and 18.3 and 19.0 mV at ff, 1.08 V and -40 C, under the 20 mV floor. No corner of either configuration had reached the fast and cold end at low supply. Halving the slow slope moves no trip by more than 0.15 mV (stage-1 configuration at tt, ff_cold_low and ss_hot_high).
 
-The swing clamp conducted near the trip point, most when fast and cold. With the clamp's gate at VDD the band on the schematic spanned 25.2 to 40.8 mV over the five stage-1 corners, against 18.1 to 36.1 mV with the clamp, so the clamp took 7.0 mV at the low end and 4.7 mV at the high end. A larger cross-coupled load raised both ends together, to 20.9 to 41.3 mV with 16 fingers against 8 and 23.5 to 46.1 mV with 17. Wider or shorter cross fingers, which change the ratio in smaller steps, spread the band further (21.1 to 44.4 mV with 14 fingers of 0.35 um). A replica at 24 or 32 times the load raised the low end only to 19.6 and 20.6 mV, and the replica at 32 times with a halved bias stopped one run with timestep too small. The clamp's bias mirror is now 4 um long, which halves its current to about 0.37 uA and lowers the clamp's gate by two subthreshold steps. The stage comparators then decide about 0.4 ns later at 10 mV of overdrive and the flash about 1 ns later (characterisation at ss_hot, schematic). The EOC block's comparators keep the 2 um mirror, so the freezes do not move.
+The swing clamp conducts near the trip point, most when fast and cold. With its gate at VDD the band on the schematic spanned 25.2 to 40.8 mV over the five stage-1 corners, against 18.1 to 36.1 mV with the clamp. Halving the clamp's bias (a 4 um mirror) gave 22.4 to 39.5 mV extracted, but every comparator then decided later near a trip, since the off side swings deeper before the clamp takes its current. In the clean-clone CI run at 68ba59b the conversion bench's step onto stage 2's lower trip point at ff_cold read the right code with a residue error of 0.585 LSB at the flash freeze, over the bench's 0.5 LSB, because stage 6 decided 7.5 ns before its freeze. The characterisation at ss_cold also stopped with timestep too small at stage 2's summing node. A replica at 24 or 32 times the load raised the low end only to 19.6 and 20.6 mV. Cross fingers wider or shorter than the diode's, which change the ratio in smaller steps, spread the band (21.1 to 44.4 mV with 14 fingers of 0.35 um).
 
-At ngspice's default trtol of 7, some mismatch samples of the static hysteresis bench stopped with timestep too small at VREFL during a DAC flip: 4 of 60 with a 5 ns maximum step, 2 of 60 with 2 ns, and 3 of 60 with a 1 pF pad on each reference. The stage-1 hysteresis benches now run at trtol 1, as the chain benches do, with a 5 ns maximum step, and all 60 samples run through.
+The cross-coupled load now has 16 fingers against 8, which moves the band up with little change in delay (3.73 to 3.80 ns at 10 mV of overdrive, characterisation at ss_hot, schematic). The extracted stage 1 reads 21.1 to 41.6 mV over the five corners of its configuration. 17 fingers gave 23.5 to 46.1 mV on the schematic, over the ceiling.
+
+Under the static triangle, mismatch samples of the hysteresis bench stopped with timestep too small at a reference node during a DAC flip. With a 5 ns maximum step 4 of 60 stopped, with 2 ns 2 of 60, and with a 1 pF pad on each reference 3 of 60. At trtol 1 all 60 samples of the halved-clamp circuit ran through, but 3 of 60 of the final circuit stopped, and 2 of 60 with the IP's own reference decoupling on the bench's references. Every failing sample that was rerun with a 1 ns step ran through, so the stage-1 hysteresis benches step at most 1 ns at trtol 1, with the decoupling cell on their references.

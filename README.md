@@ -18,7 +18,7 @@ dawpa_bias (constant-gm, start-up) --> a 10 uA reference to each stage, the flas
 
 ## Results
 
-Stage 1 is drawn, checked and extracted, and every transistor row below simulates its extracted netlist (Magic, capacitance only, parallel fingers merged). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The model rows come from the real-number model with parameters that the same bench measured on those blocks at its own corner. Every figure in the table but the hysteresis row comes from one clean-clone run of `.ci/run` at c052a83 on 8 cores, in which both configurations ended SIGNOFF PASS. That run took 41 minutes 11 s and 298.9 CPU-minutes, against 94 to 112 minutes and 570 to 651 CPU-minutes in the two clean-clone runs before it, and more than the 200 CPU-minutes that a 2-core machine can give (`signoff/pending`, `ci_cpu_budget`). A second clean-clone run at 3bd33c0, after a change to the measurement code and the documents, gave every figure identical and took 43 minutes 37 s and 317.7 CPU-minutes. The circuit has changed since c052a83 (reference buffers, EOC keepers, the comparator's clamp bias), so those rows describe the earlier circuit. The hysteresis row is the static band of the present comparator, from `signoff sim` on the circuits and benches of f10e288. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+Stage 1 is drawn, checked and extracted, and every transistor row below simulates its extracted netlist (Magic, capacitance only, parallel fingers merged). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The model rows come from the real-number model with parameters that the same bench measured on those blocks at its own corner. Every figure in the table but the hysteresis row comes from one clean-clone run of `.ci/run` at c052a83 on 8 cores, in which both configurations ended SIGNOFF PASS. That run took 41 minutes 11 s and 298.9 CPU-minutes, against 94 to 112 minutes and 570 to 651 CPU-minutes in the two clean-clone runs before it, and more than the 200 CPU-minutes that a 2-core machine can give (`signoff/pending`, `ci_cpu_budget`). A second clean-clone run at 3bd33c0, after a change to the measurement code and the documents, gave every figure identical and took 43 minutes 37 s and 317.7 CPU-minutes. The circuit has changed since c052a83 (reference buffers, EOC keepers, the comparator's cross-coupled load), so those rows describe the earlier circuit. The hysteresis row is the static band of the present comparator, from `signoff sim` at baf9b37. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench | from |
 |---|---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ Stage 1 is drawn, checked and extracted, and every transistor row below simulate
 | ENOB, model sine of 4096 held samples | 7.5 bit minimum, stretch | 7.94 bit | 7.89 bit | 7.97 bit | 7.97 bit | model | model, no noise |
 | conversion time, SOC to valid code | 400 ns maximum, 300 ns stretch | 229.9 ns | 281.7 ns | 265.6 ns | 183.1 ns | conversion | transistors, stage 1 extracted |
 | residue error at the flash freeze, referred to the input | 0.5 LSB (bench) | 0.073 LSB | 0.168 LSB | 0.056 LSB | 0.069 LSB | conversion | transistors, stage 1 extracted |
-| comparator hysteresis, stage 1, static | 20 to 45 mV | 30.2, 32.0 mV | 32.8, 35.7 mV | 24.2, 25.7 mV | 24.3, 24.9 mV | hysteresis | extracted |
+| comparator hysteresis, stage 1, static | 20 to 45 mV | 31.2, 32.5 mV | 36.0, 38.4 mV | 27.0, 28.2 mV | 22.5, 22.6 mV | hysteresis | extracted |
 | loop phase margin, worst stage | 55 deg minimum | 79.0 deg | 80.3 deg | 83.1 deg | 77.1 deg | loop | stage 1 extracted |
 | first-stage gain error | 0.4 % maximum | 0.263 % worst of 30 samples | | | | gain | extracted, mismatch |
 | first-stage gain error, nominal | 0.18 % (error budget) | 0.109 % | 0.153 % | 0.127 % | 0.088 % | gain | extracted |
@@ -44,17 +44,17 @@ Stage 1 is drawn, checked and extracted, and every transistor row below simulate
 
 Every planted fault was caught in the same run: the gain fault read the nominal gain row out of its limit, the model fault the dnl row, and the logic fault the logic bench, and the layout fault failed LVS in the stage-1 configuration. The conversion bench prints each slot's frozen decisions and flash bits. Its step onto stage 1's upper trip point at ff_cold read 1 LSB high with a residue error of 0.016 LSB, because the residue sat 9 mV under the flash's 0.6 V threshold, inside that comparator's hysteresis.
 
-Stage 1 alone (`signoff/dawpa_stage1.toml`) has no DRC error and matches its schematic in LVS. Its hysteresis row, with a fixed kit-device equivalent of stage 2 as load, reads a static band of 22.4 to 39.5 mV over tt, ff_hot_low (ff, 1.08 V, 85 C, fast passives), ss_cold_bcs (ss, 1.08 V, -40 C, fast passives), ff_cold_low (ff, 1.08 V, -40 C, fast passives) and ss_hot_high (ss, 1.32 V, 85 C, slow passives) (`signoff sim` at f10e288). The band is least at ff_cold_low (22.4 and 23.4 mV) and largest at ss_hot_high (37.4 and 39.5 mV), the two ends that the four corners of the specification leave out. Its area is 72943 um2.
+Stage 1 alone (`signoff/dawpa_stage1.toml`) has no DRC error and matches its schematic in LVS. Its hysteresis row, with a fixed kit-device equivalent of stage 2 as load, reads a static band of 21.1 to 41.6 mV over tt, ff_hot_low (ff, 1.08 V, 85 C, fast passives), ss_cold_bcs (ss, 1.08 V, -40 C, fast passives), ff_cold_low (ff, 1.08 V, -40 C, fast passives) and ss_hot_high (ss, 1.32 V, 85 C, slow passives) (`signoff sim` at baf9b37). The band is least at ff_cold_low (21.1 and 21.7 mV) and largest at ss_hot_high (40.1 and 41.6 mV), the two ends that the four corners of the specification leave out. Its area is 73708 um2.
 
 In the same CI run the eoc bench, with the EOC block's reference pair behind 200 Ohm, 2 nH and 1 pF, moved VREFL_LAD by at most 31.4 mV after EOC (ff_cold, 8.5 to 18.1 mV elsewhere). Outside CI, on the same circuits:
 
-- `make mismatch` (`signoff sim` at f10e288) put the static stage-1 hysteresis over 30 fixed-seed mismatch samples at 27.0 to 38.7 mV at ss_hot (sigma 2.45 mV) and 19.6 to 27.3 mV at ff_cold (sigma 1.75 mV), where sample 20 read 19.6 mV, under the 20 mV floor. The comparator alone gave 29.5 to 36.3 mV and 21.5 to 27.0 mV, every sample inside the window.
+- `make mismatch` (`signoff sim` at baf9b37) put the static stage-1 hysteresis over 30 fixed-seed mismatch samples at 31.7 to 41.3 mV at ss_hot (sigma 2.36 mV) and 18.5 to 27.3 mV at ff_cold (sigma 1.71 mV), where samples 12 and 11 read 18.5 and 19.2 mV, under the 20 mV floor. The comparator alone gave 32.5 to 40.4 mV and 19.3 to 25.6 mV, two samples under 20 mV at ff_cold.
 - `make levels` (`signoff sim`) converted sixteen levels drawn with a fixed seed within 1 LSB at every corner (`doc/levels.rst`). At tt, ss_hot and ss_cold it ran with 2 ns steps. At ff_cold that run stopped at the sixth EOC, and the level set, with more nodes saved and 0.5 ns steps as the chain benches now use, ran through.
 - A one-conversion copy of the eoc bench with `signoff sim` put every freeze within 0.6 ns of its time before the EOC latch, and moved the reference pin by 7 to 31 mV after EOC over the corners, against 75 to 220 mV when the ramp reset into the pin.
 - The reference bench (`signoff sim`) found the idle chain chattering behind 200 Ohm and 2 nH at tt, and behind 50 Ohm at ff_cold, with 25 pF on each DAC reference. Behind 5 Ohm and 2 nH it counted 1 comparator edge in idle at tt and 6 at ss_hot, with codes right and references within 1.8 mV at every freeze, and stopped with timestep too small at ss_cold and ff_cold. Three attempts at 200 Ohm are in `doc/failures.rst` (`signoff/pending`, `reference_source`).
 - Copies of the step bench run with ngspice at tt put VIN's dip at a DAC flip at 4.5 mV behind 10 Ohm, 33 mV behind 100 Ohm, 70 mV behind 1 kOhm and 2.7 mV behind the stated 50 Ohm and 20 pF, where stage 1 settles to 1 mV in 49.5 ns.
 
-The staircase at typical from the same CI run (staircase bench at tt, extracted stage 1), drawn by `tools/plot_staircase.py` from the run's table. The layout picture below comes from `signoff run` of the stage-1 configuration on the layout of f10e288. `doc/datasheet.rst` has the model's DNL, INL and spectrum from the same run, and the settling of a forced decision from an earlier run that it names.
+The staircase at typical from the same CI run (staircase bench at tt, extracted stage 1), drawn by `tools/plot_staircase.py` from the run's table. The layout picture below comes from `signoff run` of the stage-1 configuration on the layout of 3ce3c74. `doc/datasheet.rst` has the model's DNL, INL and spectrum from the same run, and the settling of a forced decision from an earlier run that it names.
 
 ![staircase at tt](doc/staircase_tt.png)
 
@@ -97,7 +97,7 @@ H[6:1], L[6:1] and Q[3:1] pass from `dawpa_adc` to `dawpa_logic` inside the IP. 
 | file | contents |
 |---|---|
 | `circuits/dawpa_opamp.sp` | NMOS-input folded cascode with Miller common-source output, scale parameter |
-| `circuits/dawpa_comparator.sp` | continuous-time comparator, weak-inversion pair, hysteresis from a 15 to 8 mirror ratio, swing clamp biased at about 0.37 uA so that it is off at the trip point, two inverters; the ramp comparators keep a narrower pair, 14 to 8 and a clamp at 0.75 uA |
+| `circuits/dawpa_comparator.sp` | continuous-time comparator, weak-inversion pair, hysteresis from a 16 to 8 mirror ratio, swing clamp, two inverters; the ramp comparators keep a narrower pair and 14 to 8 |
 | `circuits/dawpa_unit.sp` | resistor unit: eight rppd segments (Ru of 80 kOhm), PMOS gate with its n-well on VREFL, MIM lead capacitor |
 | `circuits/dawpa_latch.sp` | freeze latch, transparent while its freeze is low |
 | `circuits/dawpa_mux.sp` | DAC mux that breaks before it makes: each reference gate is enabled by a NOR of its select and the drives of the other two |
@@ -132,7 +132,7 @@ Stage 1 is drawn and extracted, and `make extracted` merges the parallel fingers
 | `logic` (command, no corners) | Icarus bench around the model with its design parameters and the logic: reset with no unknown output, no EOC or VALID without an accepted SOC, 459 conversions against the ideal code, the SOC sequences of the eoc bench, reset during a conversion | `failures` |
 | `flow` (command, no corners) | the stock OpenROAD flow on the logic, slow and fast corners, 5 % derate | `violations`, `setup_slack_ns`, `hold_slack_ns` |
 | `conversion` | ramp at 0.15 mV/ns across a window round each stage-1 and stage-2 trip point, which holds the four trip points, then eight slots of 450 ns: full-scale steps both ways and steps from the low end onto each trip point (stage-1 ones also 0.5 LSB past), SOC with each step | `time_ns`, the code error against the ideal code of each held level, the residue error at the flash freeze referred to the input, each slot's frozen decisions and flash bits beside the flash bits that its residue implies, freeze and EOC times |
-| `hysteresis` | stage 1 driven by a static triangle, 4 mV/us through 30 mV beyond each threshold and 0.1 mV/ns between, stage 2 as load, references behind 5 Ohm | `hysteresis_mv` of both comparators, each trip and the centre error; a trip where VIN moves faster than 5 mV/us fails |
+| `hysteresis` | stage 1 driven by a static triangle, 4 mV/us through 30 mV beyond each threshold and 0.1 mV/ns between, stage 2 as load, references behind 5 Ohm with the IP's 50 pF decoupling cell | `hysteresis_mv` of both comparators, each trip and the centre error; a trip where VIN moves faster than 5 mV/us fails |
 | `loop` | stages 1, 2 (for 2 to 5) and 6 at VIN = 0.62 V, each with its next stage as load, Tian probe at the op-amp output, operating point from nodesets of the known state, with source stepping where Newton alone fails and a settled transient where both fail (ff_cold) | `phase_margin_deg`, op-amp output and summing-node voltages, feedback factor at DC and at crossover, `sum_node_cap_ff`, noise gain |
 | `gain` | stage 1 with stage 2 as load, eight levels at its VIN pin held by a transient from a supply ramp, nominal at every corner and 30 mismatch samples at tt | `gain_error_pct` (rows gain_error and stage_gain_nominal), loaded op-amp gain at 0.3 and 0.9 V out |
 | `power` | four conversions over the range | `supply_mw` |
@@ -143,7 +143,7 @@ Stage 1 is drawn and extracted, and `make extracted` merges the parallel fingers
 | `references` | whole chain without the logic, every reference pin behind a source resistance (5 Ohm by default), 2 nH and a 1 pF pad, VIN held at 0.8 V through an idle window, then four conversions including both stage-1 trip points, codes corrected from the raw bits | `idle_edges`, every DAC reference at every freeze, VREFL's excursion after EOC, `code_error_lsb` |
 | `levels` | the staircase deck on sixteen levels drawn once with seed 20261222 (`tools/levels.py`) | each code against the ideal code of its held level |
 | `comparator` (in `review/mismatch.toml`) | one comparator with its latch, the static triangle through 0.675 V | `hysteresis_mv`, `offset_mv` |
-| `stage1` (in `signoff/dawpa_stage1.toml`) | extracted stage 1 alone with the bias generator and ladder, a fixed kit-device equivalent of stage 2's input as load, the static triangle | `hysteresis_mv` at tt, two crossings and both ends of the window |
+| `stage1` (in `signoff/dawpa_stage1.toml`) | extracted stage 1 alone with the bias generator and ladder, a fixed kit-device equivalent of stage 2's input as load, the IP's reference decoupling, the static triangle | `hysteresis_mv` at tt, two crossings and both ends of the window |
 
 The figures of each deck are computed by `benches/measure.py` from the table the deck writes, and `tests/test_measure.py` tests each measurement on signals with known answers. The staircase and model benches are command benches of `benches/model.py`. Each first runs `benches/characterise.py`, which simulates the blocks at the bench's own corner through signoff's header and netlist (stage 1 extracted, with a fixed kit-device copy of a stage input as each stage's load, and the EOC block in its own deck) and writes the model's parameter file into the run's folder. Stages 2 to 6 take the figures of one characterised `dawpa_stage`. Nothing is kept between benches. `tests/test_characterise.py`, `tests/test_model_bench.py`, `tests/test_model.py`, `tests/test_logic.py` and `tests/test_flow.py` test these scripts, the model and the flow's report reader on known answers and garbled inputs. The `step`, `gate`, `references` and `levels` benches hold no row, so `signoff run` skips them; `make review` runs the first three at the four corners (`make references` runs the reference bench behind 200 Ohm, `make levels` the second level set). The eoc bench's rows are the project's own, in `signoff/dawpa.toml`. The chain benches step at most 0.5 ns.
 
@@ -154,7 +154,7 @@ Four planted faults are run by `signoff run`, each a patch applied to a copy. `t
 - `doc/datasheet.rst`: the datasheet, with ports, timing, key parameters and the main curves.
 - `doc/error_budget.rst`: the error budget with the design's block figures.
 - `doc/design_review.rst`: the faults found in the plan, in the first landed circuit and in the built converter, their fixes and the runs that cover them.
-- `doc/crossings.rst`: each block's shortest bench at the crossings of the specification's ranges, generated by `make crossings` before the op-amp's load bias went to 40 uA and before the comparator's clamp bias was halved, with the hysteresis read on a 0.1 mV/ns triangle, and not run since.
+- `doc/crossings.rst`: each block's shortest bench at the crossings of the specification's ranges, generated by `make crossings` before the op-amp's load bias went to 40 uA and before the comparator's cross-coupled load went to 16 fingers, with the hysteresis read on a 0.1 mV/ns triangle, and not run since.
 - `doc/levels.rst`: the staircase on the second level set at every corner, generated by `make levels`.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 
@@ -166,5 +166,5 @@ Four planted faults are run by `signoff run`, each a patch applied to a copy. `t
 - The flash comparators' hysteresis, 0.08 LSB at the input, turns a residue at a code edge into a whole LSB, as in the step onto stage 1's upper trip point at ff_cold. A step that once read 2 LSB low under a relaxed step control was not reproduced, and its cause is not proven (`signoff/pending`, `trip_point_numerics`).
 - The step bench settles a forced DAC flip of the extracted stage 1 to 1 mV in 49.6 ns at tt and 70.8 ns at ss_hot and ss_cold (`signoff sim` on the final circuit), against design figures of 50 and 65 ns (`signoff/pending`, `stage_settling`).
 - The loop bench reaches a true DC operating point at tt, ss_hot and ss_cold, and at ff_cold only through a settled transient (`signoff/pending`, `loop_operating_point`).
-- Under mismatch the static stage-1 hysteresis falls 0.4 mV under its 20 mV floor in one of 30 samples at ff_cold, and stays 6.3 mV under its 45 mV ceiling at ss_hot. The specification's row is nominal, and the nominal band at ff, 1.08 V and -40 C is 2 mV lower than at ff_cold.
+- Under mismatch the static stage-1 hysteresis falls under its 20 mV floor in two of 30 samples at ff_cold (18.5 mV least), and stays 3.7 mV under its 45 mV ceiling at ss_hot. The specification's row is nominal, and the nominal band at ff, 1.08 V and -40 C is 1.3 mV lower than at ff_cold (`signoff/pending`, `hysteresis_mismatch`).
 - The model's settling is one first-order time constant a stage, the median of seven step tails with fixed loads, so the next stage's DAC kick is left out (`signoff/pending`, `model_settling`). Its codes rest on the measured DAC levels, gains, offsets and trip points, which the staircase compares, with the residue at the flash freeze printed level by level. Its input noise is an estimate from a `.noise` run of stage 1 loaded by stage 2 at the bench's corner, 0.33 mV rms at tt.

@@ -147,8 +147,9 @@ foreach k 1 2 6
 end
 ac dec 20 10k 3g
 foreach k 1 2 6
+  * ib flows into the feedback side and 1 - ib into the op-amp output
   let ib = -i(vprobe$k)
-  let ti = -(1 - ib) / ib
+  let ti = (1 - ib) / ib
   let ti_re = real(ti)
   let ti_im = imag(ti)
   wrdata loop{$k}i.txt ti_re ti_im

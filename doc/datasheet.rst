@@ -231,12 +231,12 @@ Key parameters
      - extracted stage 1
      - hysteresis, signoff sim at baf9b37
    * - Loop phase margin, worst stage
-     - 77.1
-     - 79.0
-     - 83.1
+     - 68.3
+     - 70.7
+     - 74.9
      - deg
      - extracted stage 1
-     - loop, CI
+     - loop, signoff sim at 88658c6
    * - Supply power, four conversions
      -
      - 2.79
@@ -283,6 +283,8 @@ Key parameters
 The model rows come from CI, whose characterisation ran at trtol 1. Supply power was simulated at tt only, as the specification sets it. The gain error and the op-amp gain come from 30 fixed-seed mismatch samples at tt, whose lowest loaded op-amp gain is 85.2 dB at 0.3 V and at 0.9 V out. The ENOB leaves out thermal noise. The model adds none, since ngspice has no periodic noise analysis and no ``.noise`` estimate was made for this datasheet.
 
 The hysteresis is read statically, on a triangle of 4 mV/us through each trip point. Beyond the four corners it is least at ff, 1.08 V and -40 C (21.1 mV) and largest at ss, 1.32 V and 85 C (41.6 mV), in the stage-1 configuration's bench with a fixed stage-2 load (``signoff sim`` at baf9b37, extracted stage 1).
+
+The loop bench measures stages 1, 2 and 6 at VIN = 0.62 V, with the stage-1 output near 0.56 V. Over the four corners their margins run from 68.3 deg (stage 1 at ff_cold) to 80.2 deg (stage 6 at ss_cold). The margin is least at ff with fast passives and 85 C, 58.4 deg at 1.32 V and 58.8 deg at 1.08 V, both in stage 1 (``signoff sim`` at 88658c6, outside CI). Margins at outputs near 0.3 and 0.9 V were not run.
 
 Under 30 fixed-seed mismatch samples (``make mismatch`` at baf9b37, outside CI, extracted stage 1 in the hysteresis bench) the static stage-1 hysteresis spans 31.7 to 41.3 mV at ss_hot and 18.5 to 27.3 mV at ff_cold, with sigmas of 2.36 and 1.71 mV. Two samples at ff_cold fall under 20 mV.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation only, and the first landed circuit was reviewed once more. The table keeps every fault that held, its severity, the fix taken, and the test or run that covers it. DR1 to DR8 come from the first review of the plan, C1 to C5 from the second, FL1 to FL7 from the review of the first landed circuit, FL8 to FL21 from the review of the built converter, FL22 from a static measurement of the stage-1 hysteresis, and AR1 to AR5 from the review of the plan's changes that answer them. A row whose fix is not built yet says so.
+The plan was reviewed twice before design work, by reading and hand calculation only, and the first landed circuit was reviewed once more. The table keeps every fault that held, its severity, the fix taken, and the test or run that covers it. DR1 to DR8 come from the first review of the plan, C1 to C5 from the second, FL1 to FL7 from the review of the first landed circuit, FL8 to FL21 from the review of the built converter, FL22 from a static measurement of the stage-1 hysteresis, FL23 from a check of the loop bench on a loop of known margin, and AR1 to AR5 from the review of the plan's changes that answer them. A row whose fix is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +187,11 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - medium
      - Cross-coupled load at 16 fingers against 8, 21.1 to 41.6 mV.
      - hysteresis bench, stage-1 configuration at ff_cold_low and ss_hot_high
+   * - FL23
+     - The loop bench's current return ratio had its sign swapped and read phase margins 8 to 10 degrees high.
+     - medium
+     - Sign corrected, 68.3 deg least at the corners, 58.4 deg at ff and 85 C.
+     - tests/test_loop_probe.py, loop bench
    * - AR1
      - A defined EOC width cannot be built as planned, and SOC held high can restart the ramp.
      - high

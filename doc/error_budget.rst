@@ -134,8 +134,8 @@ Each stage is frozen by its own tap of the ramp, in order, and the flash bits ar
      - EOC block deck at tt and ss_hot
    * - Phase margin
      - 60 degrees aim, 55 minimum
-     - 78 to 89 degrees
-     - loop bench at four corners
+     - 68.3 to 80.2 degrees, 58.4 at ff, 85 C and 1.32 V
+     - loop bench at four corners and at ff, 85 C
 
 The tail of the first cut came from the doublet between the lead capacitors and the summing-node capacitance. The shunt of Ru Cu/Cp leaves the loop's own time constant, about 9 ns at tt. The extracted stage then showed two more doublets of the same sign, the op-amp's output-load bias line recovering slowly from each output swing and 5.8 fF of extra coupling from the DAC net to the summing node. With the load bias at 40 uA and free tracks beside the summing node, the step bench settles in 51 ns at tt and 73 ns at ss_hot. What remains is the kick of stage 3's DAC as stage 2's output passes its trip point, which reaches the stage-1 output through stage 2's summing node, and at ss_cold a feedback factor that rises by 5.6 % up to 16 MHz because the MIM lead capacitors and the summing node's gate and wiring capacitance move differently with the corner. The conversion bench measures what matters for the code, the residue error at the flash freeze, referred to the input. The freeze spacing was cut from 30 to 28 ns, which keeps about 2.5 time constants and a comparator delay between freezes at every corner.
 

@@ -294,3 +294,8 @@ The swing clamp conducts near the trip point, most when fast and cold. With its 
 The cross-coupled load now has 16 fingers against 8, which moves the band up with little change in delay (3.73 to 3.80 ns at 10 mV of overdrive, characterisation at ss_hot, schematic). The extracted stage 1 reads 21.1 to 41.6 mV over the five corners of its configuration. 17 fingers gave 23.5 to 46.1 mV on the schematic, over the ceiling.
 
 Under the static triangle, mismatch samples of the hysteresis bench stopped with timestep too small at a reference node during a DAC flip. With a 5 ns maximum step 4 of 60 stopped, with 2 ns 2 of 60, and with a 1 pF pad on each reference 3 of 60. At trtol 1 all 60 samples of the halved-clamp circuit ran through, but 3 of 60 of the final circuit stopped, and 2 of 60 with the IP's own reference decoupling on the bench's references. Every failing sample that was rerun with a 1 ns step ran through, so the stage-1 hysteresis benches step at most 1 ns at trtol 1, with the decoupling cell on their references.
+
+Loop bench return ratio with the wrong sign
+-------------------------------------------
+
+The loop bench's probe source runs from the feedback side to the op-amp output, and its current probe injects at the output. With ib the current into the feedback side, the current into the output is 1 - ib, and the current return ratio is (1 - ib)/ib. The deck negated it, which reads too high a loop gain where the op-amp's output impedance approaches its load, near crossover. The phase margin read 8 to 10 degrees high, 79.0 deg against 70.7 deg for stage 1 at tt and 77.1 against 68.3 at ff_cold, with the extracted stage 1. The tests of the measurement fed it synthetic return ratios, so the probe's sign was never checked on a circuit. A test now runs the bench's own probe and return-ratio lines in ngspice on a two-pole amplifier with 1 kOhm output into a 2 kOhm divider. It reads 68.20 deg against 68.21 deg from the loop's equations, and 181.5 deg with the old sign. With the sign corrected, the least margin is 58.4 deg, stage 1 at ff with fast passives, 85 C and 1.32 V.

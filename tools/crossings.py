@@ -15,8 +15,6 @@ DESIGN = {
     "gate.mux_vrefl_over_ru_pct": (None, 0.1),
     "gate.mux_vcm_over_ru_pct": (None, 0.1),
     "gate.mux_vrefh_over_ru_pct": (None, 0.1),
-    "eoc.unstarted_eoc": (None, 0),
-    "eoc.unstarted_valid": (None, 0),
 }
 
 
@@ -30,14 +28,16 @@ def figures(text):
     return found
 
 
-def bounds(limits_path):
-    with open(limits_path, "rb") as handle:
-        limits = tomllib.load(handle)
+def bounds(*paths):
+    """Design figures, then the rows of each file in turn; stretch rows are goals, not limits."""
     found = dict(DESIGN)
-    for row in limits.get("spec", []):
-        if row.get("stretch"):
-            continue
-        found[row["figure"]] = (row.get("min"), row.get("max"))
+    for path in paths:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+        for row in rows:
+            if row.get("stretch"):
+                continue
+            found[row["figure"]] = (row.get("min"), row.get("max"))
     return found
 
 
@@ -105,7 +105,7 @@ def write(rows, path, corners):
         + ", ".join(corners[:-1]) + " and " + corners[-1] + ". Stage 1 is simulated as extracted from its layout wherever a bench holds it,"
         " and every other block from its schematic. The slow and cold crossing is the corner ss_cold of every CI run."
         " Every figure the benches printed is listed, with the"
-        " specification's limit or the design figure where one applies.",
+        " specification's limit, the project's own row or the design figure where one applies.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -130,11 +130,12 @@ def main(argv=None):
     parser.add_argument("--benches", required=True)
     parser.add_argument("--corners", required=True)
     parser.add_argument("--limits", default="signoff/dawpa.limits.toml")
+    parser.add_argument("--rows", default="signoff/dawpa.toml", help="the project's own rows, such as the eoc bench's")
     parser.add_argument("--output", default="doc/crossings.rst")
     parser.add_argument("--config", default="review/crossings.toml")
     args = parser.parse_args(argv)
     corners = args.corners.split()
-    rows = collect(args.runs, args.benches.split(), corners, bounds(args.limits))
+    rows = collect(args.runs, args.benches.split(), corners, bounds(args.limits, args.rows))
     write(rows, args.output, describe(args.config, corners))
     failed = [row for row in rows if row[5] in ("missed", "failed")]
     for row in failed:

@@ -18,7 +18,7 @@ dawpa_bias (constant-gm, start-up) --> a 10 uA reference to each stage, the flas
 
 ## Results
 
-Stage 1 is drawn, checked and extracted, and every transistor row below simulates its extracted netlist (Magic, capacitance only, parallel fingers merged). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The model rows come from the real-number model with parameters that the same bench measured on those blocks at its own corner. Every figure in the table but the hysteresis row comes from one clean-clone run of `.ci/run` at c052a83 on 8 cores, in which both configurations ended SIGNOFF PASS. That run took 41 minutes 11 s and 298.9 CPU-minutes, against 94 to 112 minutes and 570 to 651 CPU-minutes in the two clean-clone runs before it, and more than the 200 CPU-minutes that a 2-core machine can give (`signoff/pending`, `ci_cpu_budget`). A second clean-clone run at 3bd33c0, after a change to the measurement code and the documents, gave every figure identical and took 43 minutes 37 s and 317.7 CPU-minutes. The circuit has changed since c052a83 (reference buffers, EOC keepers, the comparator's cross-coupled load), so those rows describe the earlier circuit. The hysteresis row is the static band of the present comparator, from `signoff sim` at baf9b37. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+Stage 1 is drawn, checked and extracted, and every transistor row below simulates its extracted netlist (Magic, capacitance only, parallel fingers merged). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The model rows come from the real-number model with parameters that the same bench measured on those blocks at its own corner. Every figure in the table but the hysteresis and loop rows comes from one clean-clone run of `.ci/run` at c052a83 on 8 cores, in which both configurations ended SIGNOFF PASS. That run took 41 minutes 11 s and 298.9 CPU-minutes, against 94 to 112 minutes and 570 to 651 CPU-minutes in the two clean-clone runs before it, and more than the 200 CPU-minutes that a 2-core machine can give (`signoff/pending`, `ci_cpu_budget`). A second clean-clone run at 3bd33c0, after a change to the measurement code and the documents, gave every figure identical and took 43 minutes 37 s and 317.7 CPU-minutes. The circuit has changed since c052a83 (reference buffers, EOC keepers, the comparator's cross-coupled load), so those rows describe the earlier circuit. The hysteresis row is the static band of the present comparator, from `signoff sim` at baf9b37, and the loop row is from `signoff sim` at 88658c6. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench | from |
 |---|---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Stage 1 is drawn, checked and extracted, and every transistor row below simulate
 | conversion time, SOC to valid code | 400 ns maximum, 300 ns stretch | 229.9 ns | 281.7 ns | 265.6 ns | 183.1 ns | conversion | transistors, stage 1 extracted |
 | residue error at the flash freeze, referred to the input | 0.5 LSB (bench) | 0.073 LSB | 0.168 LSB | 0.056 LSB | 0.069 LSB | conversion | transistors, stage 1 extracted |
 | comparator hysteresis, stage 1, static | 20 to 45 mV | 31.2, 32.5 mV | 36.0, 38.4 mV | 27.0, 28.2 mV | 22.5, 22.6 mV | hysteresis | extracted |
-| loop phase margin, worst stage | 55 deg minimum | 79.0 deg | 80.3 deg | 83.1 deg | 77.1 deg | loop | stage 1 extracted |
+| loop phase margin, worst stage | 55 deg minimum | 70.7 deg | 72.2 deg | 74.9 deg | 68.3 deg | loop | stage 1 extracted |
 | first-stage gain error | 0.4 % maximum | 0.263 % worst of 30 samples | | | | gain | extracted, mismatch |
 | first-stage gain error, nominal | 0.18 % (error budget) | 0.109 % | 0.153 % | 0.127 % | 0.088 % | gain | extracted |
 | loaded op-amp gain at 0.3 and 0.9 V out | 74 dB minimum (design review) | 85.2 and 85.2 dB lowest of 30 | | | | gain | extracted, mismatch |
@@ -145,7 +145,7 @@ Stage 1 is drawn and extracted, and `make extracted` merges the parallel fingers
 | `comparator` (in `review/mismatch.toml`) | one comparator with its latch, the static triangle through 0.675 V | `hysteresis_mv`, `offset_mv` |
 | `stage1` (in `signoff/dawpa_stage1.toml`) | extracted stage 1 alone with the bias generator and ladder, a fixed kit-device equivalent of stage 2's input as load, the IP's reference decoupling, the static triangle | `hysteresis_mv` at tt, two crossings and both ends of the window |
 
-The figures of each deck are computed by `benches/measure.py` from the table the deck writes, and `tests/test_measure.py` tests each measurement on signals with known answers. The staircase and model benches are command benches of `benches/model.py`. Each first runs `benches/characterise.py`, which simulates the blocks at the bench's own corner through signoff's header and netlist (stage 1 extracted, with a fixed kit-device copy of a stage input as each stage's load, and the EOC block in its own deck) and writes the model's parameter file into the run's folder. Stages 2 to 6 take the figures of one characterised `dawpa_stage`. Nothing is kept between benches. `tests/test_characterise.py`, `tests/test_model_bench.py`, `tests/test_model.py`, `tests/test_logic.py` and `tests/test_flow.py` test these scripts, the model and the flow's report reader on known answers and garbled inputs. The `step`, `gate`, `references` and `levels` benches hold no row, so `signoff run` skips them; `make review` runs the first three at the four corners (`make references` runs the reference bench behind 200 Ohm, `make levels` the second level set). The eoc bench's rows are the project's own, in `signoff/dawpa.toml`. The chain benches step at most 0.5 ns.
+The figures of each deck are computed by `benches/measure.py` from the table the deck writes, and `tests/test_measure.py` tests each measurement on signals with known answers. `tests/test_loop_probe.py` runs the loop bench's own probe and return-ratio lines on a two-pole loop of known margin with 1 kOhm output into a 2 kOhm divider. The staircase and model benches are command benches of `benches/model.py`. Each first runs `benches/characterise.py`, which simulates the blocks at the bench's own corner through signoff's header and netlist (stage 1 extracted, with a fixed kit-device copy of a stage input as each stage's load, and the EOC block in its own deck) and writes the model's parameter file into the run's folder. Stages 2 to 6 take the figures of one characterised `dawpa_stage`. Nothing is kept between benches. `tests/test_characterise.py`, `tests/test_model_bench.py`, `tests/test_model.py`, `tests/test_logic.py` and `tests/test_flow.py` test these scripts, the model and the flow's report reader on known answers and garbled inputs. The `step`, `gate`, `references` and `levels` benches hold no row, so `signoff run` skips them; `make review` runs the first three at the four corners (`make references` runs the reference bench behind 200 Ohm, `make levels` the second level set). The eoc bench's rows are the project's own, in `signoff/dawpa.toml`. The chain benches step at most 0.5 ns.
 
 Four planted faults are run by `signoff run`, each a patch applied to a copy. `tests/faults/circuit_gain_shunt.patch` wires the far end of the summing-node shunt to the stage input in the shared stage cell, so in all six stages, for the nominal gain row stage_gain_nominal, which runs in about 20 s a corner. `tests/faults/circuit_dac_length.patch` draws stage 1's DAC unit 3 % long, which the characterisation carries into the model, for the dnl row. `tests/faults/layout_interleave.patch` makes the layout script drop one member of each interleaved row, for LVS. `tests/faults/logic_sign.patch` gives stage 4's term the wrong sign in the correction, for the logic bench.
 
@@ -154,7 +154,7 @@ Four planted faults are run by `signoff run`, each a patch applied to a copy. `t
 - `doc/datasheet.rst`: the datasheet, with ports, timing, key parameters and the main curves.
 - `doc/error_budget.rst`: the error budget with the design's block figures.
 - `doc/design_review.rst`: the faults found in the plan, in the first landed circuit and in the built converter, their fixes and the runs that cover them.
-- `doc/crossings.rst`: each block's shortest bench at the crossings of the specification's ranges, generated by `make crossings` before the op-amp's load bias went to 40 uA and before the comparator's cross-coupled load went to 16 fingers, with the hysteresis read on a 0.1 mV/ns triangle, and not run since.
+- `doc/crossings.rst`: each block's shortest bench at the crossings of the specification's ranges, generated from the runs of `make crossings` at 88658c6. Its one miss, no VALID from the eoc bench at ff_cold_wcs, is in `signoff/pending` (`crossings_eoc_valid`).
 - `doc/levels.rst`: the staircase on the second level set at every corner, generated by `make levels`.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 
@@ -165,6 +165,7 @@ Four planted faults are run by `signoff run`, each a patch applied to a copy. `t
 - A CI run costs 298.9 CPU-minutes, against the 200 that a 2-core machine can give within CI's two hours. The chain benches stay at the trtol of 1 that the logic bridges force and step at most 0.5 ns, since with 2 ns steps the staircase stopped at an EOC at ff_cold and the EOC latch still changes state within one step at xtrtol 7 (`signoff/pending`, `ci_cpu_budget` and `eoc_step_control`).
 - The flash comparators' hysteresis, 0.08 LSB at the input, turns a residue at a code edge into a whole LSB, as in the step onto stage 1's upper trip point at ff_cold. A step that once read 2 LSB low under a relaxed step control was not reproduced, and its cause is not proven (`signoff/pending`, `trip_point_numerics`).
 - The step bench settles a forced DAC flip of the extracted stage 1 to 1 mV in 49.6 ns at tt and 70.8 ns at ss_hot and ss_cold (`signoff sim` on the final circuit), against design figures of 50 and 65 ns (`signoff/pending`, `stage_settling`).
+- The loop bench measures each stage at one input, VIN = 0.62 V, with the stage-1 output near 0.56 V. Its least margin is at ff with fast passives and 85 C, 58.4 deg at 1.32 V and 58.8 deg at 1.08 V, both in stage 1 (`signoff sim` at 88658c6). Margins at outputs near 0.3 and 0.9 V were not run.
 - The loop bench reaches a true DC operating point at tt, ss_hot and ss_cold, and at ff_cold only through a settled transient (`signoff/pending`, `loop_operating_point`).
 - Under mismatch the static stage-1 hysteresis falls under its 20 mV floor in two of 30 samples at ff_cold (18.5 mV least), and stays 3.7 mV under its 45 mV ceiling at ss_hot. The specification's row is nominal, and the nominal band at ff, 1.08 V and -40 C is 1.3 mV lower than at ff_cold (`signoff/pending`, `hysteresis_mismatch`).
 - The model's settling is one first-order time constant a stage, the median of seven step tails with fixed loads, so the next stage's DAC kick is left out (`signoff/pending`, `model_settling`). Its codes rest on the measured DAC levels, gains, offsets and trip points, which the staircase compares, with the residue at the flash freeze printed level by level. Its input noise is an estimate from a `.noise` run of stage 1 loaded by stage 2 at the bench's corner, 0.33 mV rms at tt.

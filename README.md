@@ -162,7 +162,7 @@ Four planted faults are run by `signoff run`, each a patch applied to a copy. `t
 
 - The DAC references are buffered inside the IP. Behind 200 Ohm and 2 nH the reference bench counted no comparator edge in idle at any corner and read every code exact except one 1 LSB low at ss_hot, where the buffers' systematic errors (0.32 mV on VCM, 0.65 mV on VREFH) move a level by 0.195 LSB (`make references` at f2a5f49, schematic). The buffers' offsets under mismatch (0.8 to 1.5 mV sigma, no trim), their start-up of about 650 ns at ss_hot and their impedance at ss_cold are open (`signoff/pending`, `reference_source`).
 - VIN must come from at most 50 Ohm with at least 20 pF at the pin, since a DAC flip of stage 1 draws about 0.4 mA through the input units' lead capacitors. That source costs 0.125 % of ADC gain in the 40 kOhm input.
-- A CI run costs 298.9 CPU-minutes, against the 200 that a 2-core machine can give within CI's two hours. The chain benches stay at the trtol of 1 that the logic bridges force and step at most 0.5 ns, since with 2 ns steps the staircase stopped at an EOC at ff_cold and the EOC latch still changes state within one step at xtrtol 7 (`signoff/pending`, `ci_cpu_budget` and `eoc_step_control`).
+- The clean-clone CI run at 8688251 cost 721.5 CPU-minutes and 114 minutes on 8 cores, and the one at 842e7b9, with the same chain benches, 334.8 CPU-minutes and 54 minutes, against the 200 CPU-minutes that a 2-core machine can give within CI's two hours. The chain benches stay at the trtol of 1 that the logic bridges force and step at most 0.5 ns, since with 2 ns steps the staircase stopped at an EOC at ff_cold and the EOC latch still changes state within one step at xtrtol 7 (`signoff/pending`, `ci_cpu_budget` and `eoc_step_control`).
 - The flash comparators' hysteresis, 0.08 LSB at the input, turns a residue at a code edge into a whole LSB, as in the step onto stage 1's upper trip point at ff_cold. A step that once read 2 LSB low under a relaxed step control was not reproduced, and its cause is not proven (`signoff/pending`, `trip_point_numerics`).
 - The step bench settles a forced DAC flip of the extracted stage 1 to 1 mV in 49.6 ns at tt and 70.8 ns at ss_hot and ss_cold (`signoff sim` on the final circuit), against design figures of 50 and 65 ns (`signoff/pending`, `stage_settling`).
 - The loop bench measures each stage at one input, VIN = 0.62 V, with the stage-1 output near 0.56 V. Its least margin is at ff with fast passives and 85 C, 58.4 deg at 1.32 V and 58.8 deg at 1.08 V, both in stage 1 (`signoff sim` at 88658c6). Margins at outputs near 0.3 and 0.9 V were not run.

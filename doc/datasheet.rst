@@ -10,7 +10,7 @@ Operation
 
 VIN is held by the peak detector before SOC rises. An SOC rising edge while BUSY is low starts a conversion. BUSY rises within a few ns, the ramp freezes stages 1 to 6 and then the flash, and EOC rises at the end of the ramp. The logic registers the corrected code on EOC's rising edge and raises VALID with it. EOC clears the run flop at once and is held by its latch until an rppd and MIM delay has run, so it is at least 17.9 ns wide at every corner. The ramp then resets, the freezes fall and reopen the latches, EOC falls, and BUSY falls once EOC and every freeze are low. SOC edges while BUSY is high are ignored. VALID falls when the next conversion starts or on RST_N.
 
-RST_N low clears CODE and VALID and holds the run flop clear, so no conversion starts without an accepted SOC edge after reset. VALID stays low from reset until the first EOC.
+RST_N low clears CODE and VALID and holds the run flop clear, so no conversion starts without an accepted SOC edge after reset. VALID stays low from reset until the first EOC. Hold RST_N low while VDD ramps up, because a run flop that powers up set starts one conversion without an SOC edge.
 
 Ports
 -----
@@ -41,7 +41,7 @@ Ports
    * - RST_N
      - in
      - logic
-     - clears CODE and VALID, and holds the run flop clear
+     - clears CODE and VALID, and holds the run flop clear. Hold RST_N low while VDD ramps up, because a run flop that powers up set starts one conversion without an SOC edge.
    * - BUSY
      - out
      - logic
@@ -90,7 +90,7 @@ Each pin needs a source under which the figures of this datasheet hold. The tabl
      - every chain bench in CI; the EOC block alone behind 200 Ohm, 2 nH and 1 pF (eoc bench in CI)
      - the ladder's taps set every comparator threshold, so their pins carry a static 37 uA only
 
-A DAC flip draws about 0.35 pC from the reference that it selects, and the error it leaves reaches the stage that flipped through every earlier stage at d = 0 with a gain of up to 19. Each DAC reference is therefore driven by a buffer inside the IP, whose output impedance is 16 to 29 Ohm up to 100 MHz with its decoupling (buffer bench, schematic), and whose systematic error is at most 0.65 mV (VREFH at ss_hot). Under mismatch the buffers' offsets are about 0.8 to 1.5 mV sigma (five samples at tt, schematic), with no trim. The buffered references settle about 650 ns after a 100 ns supply ramp at ss_hot, so the first conversion must start no earlier than 1 us after the supply is up.
+A DAC flip draws about 0.35 pC from the reference that it selects, and the error it leaves reaches the stage that flipped through every earlier stage at d = 0 with a gain of up to 19. Each DAC reference is therefore driven by a buffer inside the IP, whose output impedance is 16 to 29 Ohm up to 100 MHz with its decoupling (buffer bench, schematic), and whose systematic error is at most 0.65 mV (VREFH at ss_hot). Their offsets under mismatch are not yet characterised, and no trim corrects them. The buffered references settle about 650 ns after a 100 ns supply ramp at ss_hot, so the first conversion must start no earlier than 1 us after the supply is up.
 
 Timing
 ------
@@ -237,13 +237,13 @@ Key parameters
      - deg
      - extracted stage 1
      - loop, signoff sim at 88658c6
-   * - Supply power, four conversions
+   * - Supply power from VDD, four conversions
      -
-     - 2.79
+     - 4.77
      -
      - mW
      - extracted stage 1, other blocks schematic
-     - power, CI
+     - power, clean-clone CI at 8688251
    * - Bias start-up after the supply ramp
      - 0
      - 0
@@ -280,7 +280,7 @@ Key parameters
      - routed logic
      - flow, CI
 
-The model rows come from CI, whose characterisation ran at trtol 1. Supply power was simulated at tt only, as the specification sets it. The gain error and the op-amp gain come from 30 fixed-seed mismatch samples at tt, whose lowest loaded op-amp gain is 85.2 dB at 0.3 V and at 0.9 V out. The ENOB leaves out thermal noise. The model adds none, since ngspice has no periodic noise analysis and no ``.noise`` estimate was made for this datasheet.
+The model rows come from CI, whose characterisation ran at trtol 1. Supply power was simulated at tt only, as the specification sets it. It counts what VDD delivers, the reference buffers included, and leaves out the current that the reference pins deliver. The gain error and the op-amp gain come from 30 fixed-seed mismatch samples at tt, whose lowest loaded op-amp gain is 85.2 dB at 0.3 V and at 0.9 V out. The ENOB leaves out thermal noise. The model adds none, since ngspice has no periodic noise analysis and no ``.noise`` estimate was made for this datasheet.
 
 The hysteresis is read statically, on a triangle of 4 mV/us through each trip point. Beyond the four corners it is least at ff, 1.08 V and -40 C (21.1 mV) and largest at ss, 1.32 V and 85 C (41.6 mV), in the stage-1 configuration's bench with a fixed stage-2 load (``signoff sim`` at baf9b37, extracted stage 1).
 

@@ -299,3 +299,8 @@ Loop bench return ratio with the wrong sign
 -------------------------------------------
 
 The loop bench's probe source runs from the feedback side to the op-amp output, and its current probe injects at the output. With ib the current into the feedback side, the current into the output is 1 - ib, and the current return ratio is (1 - ib)/ib. The deck negated it, which reads too high a loop gain where the op-amp's output impedance approaches its load, near crossover. The phase margin read 8 to 10 degrees high, 79.0 deg against 70.7 deg for stage 1 at tt and 77.1 against 68.3 at ff_cold, with the extracted stage 1. The tests of the measurement fed it synthetic return ratios, so the probe's sign was never checked on a circuit. A test now runs the bench's own probe and return-ratio lines in ngspice on a two-pole amplifier with 1 kOhm output into a 2 kOhm divider. It reads 68.20 deg against 68.21 deg from the loop's equations, and 181.5 deg with the old sign. With the sign corrected, the least margin is 58.4 deg, stage 1 at ff with fast passives, 85 C and 1.32 V.
+
+Documents that outlived the circuit
+-----------------------------------
+
+The supply power of 2.79 mW came from the CI run at c052a83, before the three reference buffers were added, and stayed in the results after them. The clean-clone run at 8688251 reads 4.77 mW from VDD at tt. The buffers' offset sigma of 0.8 to 1.5 mV came from five mismatch samples. Three fixed-seed samples at tt later read up to 7.6 mV on VREFH, which moves stage 1's lowest DAC level by 1.6 LSB at the input, so the sigma was withdrawn until a run of at least 30 samples characterises it. The ports tables said that RST_N holds the run flop clear but not that it must be low while VDD ramps. With RST_N high through a 10 ns supply ramp, the EOC block gave one BUSY and one EOC without an SOC at every corner tried.

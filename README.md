@@ -18,7 +18,7 @@ dawpa_bias (constant-gm, start-up) --> a 10 uA reference to each stage, the flas
 
 ## Results
 
-Stage 1 is drawn, checked and extracted, and every transistor row below simulates its extracted netlist (Magic, capacitance only, parallel fingers merged). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The model rows come from the real-number model with parameters that the same bench measured on those blocks at its own corner. Every figure in the table but the hysteresis and loop rows comes from one clean-clone run of `.ci/run` at c052a83 on 8 cores, in which both configurations ended SIGNOFF PASS. That run took 41 minutes 11 s and 298.9 CPU-minutes, against 94 to 112 minutes and 570 to 651 CPU-minutes in the two clean-clone runs before it, and more than the 200 CPU-minutes that a 2-core machine can give (`signoff/pending`, `ci_cpu_budget`). A second clean-clone run at 3bd33c0, after a change to the measurement code and the documents, gave every figure identical and took 43 minutes 37 s and 317.7 CPU-minutes. The circuit has changed since c052a83 (reference buffers, EOC keepers, the comparator's cross-coupled load), so those rows describe the earlier circuit. The hysteresis row is the static band of the present comparator, from `signoff sim` at baf9b37, and the loop row is from `signoff sim` at 88658c6. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+Stage 1 is drawn, checked and extracted, and every transistor row below simulates its extracted netlist (Magic, capacitance only, parallel fingers merged). The other blocks are simulated from their schematics with the kit's models, junction areas and estimated wire loads. The model rows come from the real-number model with parameters that the same bench measured on those blocks at its own corner. Every figure in the table but the hysteresis and loop rows comes from one clean-clone run of `.ci/run` at c052a83 on 8 cores, in which both configurations ended SIGNOFF PASS. That run took 41 minutes 11 s and 298.9 CPU-minutes, against 94 to 112 minutes and 570 to 651 CPU-minutes in the two clean-clone runs before it, and more than the 200 CPU-minutes that a 2-core machine can give (`signoff/pending`, `ci_cpu_budget`). A second clean-clone run at 3bd33c0, after a change to the measurement code and the documents, gave every figure identical and took 43 minutes 37 s and 317.7 CPU-minutes. The circuit has changed since c052a83 (reference buffers, EOC keepers, the comparator's cross-coupled load), so those rows describe the earlier circuit. The hysteresis row is the static band of the present comparator, from `signoff sim` at baf9b37, the loop row is from `signoff sim` at 88658c6, and the power row is from the clean-clone run of `.ci/run` at 8688251, on the present circuit. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench | from |
 |---|---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Stage 1 is drawn, checked and extracted, and every transistor row below simulate
 | first-stage gain error | 0.4 % maximum | 0.263 % worst of 30 samples | | | | gain | extracted, mismatch |
 | first-stage gain error, nominal | 0.18 % (error budget) | 0.109 % | 0.153 % | 0.127 % | 0.088 % | gain | extracted |
 | loaded op-amp gain at 0.3 and 0.9 V out | 74 dB minimum (design review) | 85.2 and 85.2 dB lowest of 30 | | | | gain | extracted, mismatch |
-| supply power, four conversions | 10 mW maximum at tt | 2.79 mW | | | | power | transistors, stage 1 extracted |
+| supply power from VDD, four conversions | 10 mW maximum at tt | 4.77 mW | | | | power | transistors, stage 1 extracted |
 | bias start-up after the supply ramp | 5 us maximum | 0 us | 0 us | 0.022 us | 0 us | startup | schematic |
 | EOC and VALID beyond or short of one a start | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | eoc | schematic |
 | EOC width | 10 ns minimum | 22.95 ns | 30.24 ns | 31.76 ns | 17.93 ns | eoc | schematic |
@@ -83,7 +83,7 @@ The project needs `signoff`, the sign-off command installed on this machine. Onl
 | VREFL, VCM, VREFH | in | 0.3, 0.6, 0.9 V | DAC references into on-chip buffers with 50 pF each on their outputs; from a source of at most 200 Ohm with 2 nH |
 | VREFL_LAD, VREFH_LAD | in | 0.3, 0.9 V | second reference pair for the ladder, the EOC divider and the ramp string, about 37 uA |
 | SOC | in | logic | a rising edge starts a conversion when BUSY is low, and is ignored otherwise |
-| RST_N | in | logic | clears CODE and VALID, and holds the EOC block's run flop clear |
+| RST_N | in | logic | clears CODE and VALID, and holds the EOC block's run flop clear. Hold RST_N low while VDD ramps up, because a run flop that powers up set starts one conversion without an SOC edge. |
 | BUSY | out | logic | high from an accepted SOC edge until EOC and every freeze are low again |
 | EOC | out | logic | end of the ramp, registers CODE, held at least 10 ns by the EOC latch |
 | CODE[7:0] | out | logic | registered on the rising edge of EOC |
@@ -160,7 +160,7 @@ Four planted faults are run by `signoff run`, each a patch applied to a copy. `t
 
 ## Known limits
 
-- The DAC references are buffered inside the IP. Behind 200 Ohm and 2 nH the reference bench counted no comparator edge in idle at any corner and read every code exact except one 1 LSB low at ss_hot, where the buffers' systematic errors (0.32 mV on VCM, 0.65 mV on VREFH) move a level by 0.195 LSB (`make references` at f2a5f49, schematic). The buffers' offsets under mismatch (0.8 to 1.5 mV sigma, no trim), their start-up of about 650 ns at ss_hot and their impedance at ss_cold are open (`signoff/pending`, `reference_source`).
+- The DAC references are buffered inside the IP. Behind 200 Ohm and 2 nH the reference bench counted no comparator edge in idle at any corner and read every code exact except one 1 LSB low at ss_hot, where the buffers' systematic errors (0.32 mV on VCM, 0.65 mV on VREFH) move a level by 0.195 LSB (`make references` at f2a5f49, schematic). Their offsets under mismatch are not yet characterised, and no trim corrects them. Their start-up of about 650 ns at ss_hot and their impedance at ss_cold are open (`signoff/pending`, `reference_source`).
 - VIN must come from at most 50 Ohm with at least 20 pF at the pin, since a DAC flip of stage 1 draws about 0.4 mA through the input units' lead capacitors. That source costs 0.125 % of ADC gain in the 40 kOhm input.
 - The clean-clone CI run at 8688251 cost 721.5 CPU-minutes and 114 minutes on 8 cores, and the one at 842e7b9, with the same chain benches, 334.8 CPU-minutes and 54 minutes, against the 200 CPU-minutes that a 2-core machine can give within CI's two hours. The chain benches stay at the trtol of 1 that the logic bridges force and step at most 0.5 ns, since with 2 ns steps the staircase stopped at an EOC at ff_cold and the EOC latch still changes state within one step at xtrtol 7 (`signoff/pending`, `ci_cpu_budget` and `eoc_step_control`).
 - The flash comparators' hysteresis, 0.08 LSB at the input, turns a residue at a code edge into a whole LSB, as in the step onto stage 1's upper trip point at ff_cold. A step that once read 2 LSB low under a relaxed step control was not reproduced, and its cause is not proven (`signoff/pending`, `trip_point_numerics`).

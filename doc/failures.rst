@@ -303,4 +303,4 @@ The loop bench's probe source runs from the feedback side to the op-amp output, 
 Documents that outlived the circuit
 -----------------------------------
 
-The supply power of 2.79 mW came from the CI run at c052a83, before the three reference buffers were added, and stayed in the results after them. The clean-clone run at 8688251 reads 4.77 mW from VDD at tt. The buffers' offset sigma of 0.8 to 1.5 mV came from five mismatch samples. Three fixed-seed samples at tt later read up to 7.6 mV on VREFH, which moves stage 1's lowest DAC level by 1.6 LSB at the input, so the sigma was withdrawn until a run of at least 30 samples characterises it. The ports tables said that RST_N holds the run flop clear but not that it must be low while VDD ramps. With RST_N high through a 10 ns supply ramp, the EOC block gave one BUSY and one EOC without an SOC at every corner tried.
+The supply power of 2.79 mW came from the CI run at c052a83, before the three reference buffers were added, and stayed in the results after them. The clean-clone run at 8688251 reads 4.77 mW from VDD at tt. The buffers' offset sigma of 0.8 to 1.5 mV came from five mismatch samples. Three fixed-seed samples at tt, in a check that is not kept as a bench, later read up to 7.6 mV on VREFH, which moves stage 1's lowest DAC level by 1.6 LSB at the input, so the sigma was withdrawn until a run of at least 30 samples characterises it. The ports tables said that RST_N holds the run flop clear but not that it must be low while VDD ramps. With RST_N high through a 10 ns supply ramp, in a check that is not kept as a bench either, the EOC block gave one BUSY and one EOC without an SOC at every corner tried.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation only, and the first landed circuit was reviewed once more. The table keeps every fault that held, its severity, the fix taken, and the test or run that covers it. DR1 to DR8 come from the first review of the plan, C1 to C5 from the second, FL1 to FL7 from the review of the first landed circuit, FL8 to FL21 from the review of the built converter, FL22 from a static measurement of the stage-1 hysteresis, FL23 from a check of the loop bench on a loop of known margin, and AR1 to AR5 from the review of the plan's changes that answer them. A row whose fix is not built yet says so.
+The plan was reviewed twice before design work, by reading and hand calculation only, and the first landed circuit was reviewed once more. The table keeps every fault that held, its severity, the fix taken, and the test or run that covers it. DR1 to DR8 come from the first review of the plan, C1 to C5 from the second, FL1 to FL7 from the review of the first landed circuit, FL8 to FL21 from the review of the built converter, FL22 from a static measurement of the stage-1 hysteresis, FL23 from a check of the loop bench on a loop of known margin, AR1 to AR5 from the review of the plan's changes that answer them, RB1 to RB4 from the review of the reference buffers, and RP1 to RP4 from the review of the plan's reference change. A row whose fix is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,43 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - medium
      - DNL and INL run with the noise off, and the ENOB sine with it on. The model bench prints which noise each figure used.
      - model bench
+   * - RB1
+     - The buffers' untrimmed offsets (sigma 1.4 to 3.5 mV over 30 samples at tt) move stage 1's code edges, and 7 of 30 samples give a stage-1 DNL over 0.7 LSB.
+     - high
+     - Not built yet. The references come from their pins, with no active element, behind the board's 100 nF and a damped on-chip MIM capacitor.
+     - not yet covered (signoff/pending, review_rb1)
+   * - RB2
+     - The same offsets move codes at the top of the range by up to 5 LSB, and the code rows are judged without mismatch.
+     - medium
+     - Not built yet, as RB1.
+     - not yet covered (signoff/pending, review_rb2)
+   * - RB3
+     - A 2 to 10 ns RST_N pulse during a conversion leaves the run flop's slave set through its weak keeper, and a whole conversion follows with no SOC.
+     - medium
+     - Not built yet. RST_N is to clear both latches of the run flop directly.
+     - not yet covered (signoff/pending, review_rb3)
+   * - RB4
+     - The buffers draw about 2 mW at tt and their decoupling takes more area than stage 1, and the documents gave the power from before them.
+     - medium
+     - The power row gives 4.77 mW at tt on the present circuit. Removing the buffers is not built yet.
+     - power bench in CI (clean-clone run at 8688251), signoff/pending, review_rb4
+   * - RP1
+     - A 1.5 to 2 ns RST_N pulse at EOC lets the EOC latch set again, and the logic raises VALID on the aborted conversion's bits.
+     - medium
+     - Not built yet. The EOC latch is to set only while the run flop is set, and VALID to rise only on an EOC after a BUSY rise since reset.
+     - not yet covered (signoff/pending, review_rp1)
+   * - RP2
+     - The plan described the ramp reset both to VREFL of the second pair and to VSS.
+     - medium
+     - The built arrangement stands, with the ramp capacitor returned to VREFL_LAD.
+     - eoc bench, VREFL_LAD's largest excursion after EOC
+   * - RP3
+     - Benches that start the board's 100 nF at 0 V run microseconds off their references.
+     - medium
+     - Not built yet. Every bench with the board is to start its capacitors at their levels, with a start-up case for the time to the first code.
+     - not yet covered (signoff/pending, review_rp3)
+   * - RP4
+     - A DAC flip draws up to 1.07 pC from VCM at ff_cold, three times the 0.35 pC that the decoupling was sized for.
+     - low
+     - Not built yet. The capacitor, damping resistor and pin currents are to be sized from the measured charge at each corner.
+     - not yet covered (signoff/pending, review_rp4)
